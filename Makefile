@@ -1,0 +1,59 @@
+# ======================================================================
+# Makefile                  KISMA library build
+# ======================================================================
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF  ?= signoff
+CONFIG   := signoff/kisma.toml
+
+CELLS := kisma__tap_1 kisma__fill_1 kisma__inv_1
+
+TEMPLATE := layout/template.tcl layout/rules.tcl layout/build.tcl
+GDS      := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+
+.PHONY: all layout lef views extract test unit clean
+
+all: views
+
+# ------------------------------------------------------------ layout and LEF
+# One Magic session writes a cell's GDS and LEF together. A generator that
+# fails leaves neither file behind, so make stops.
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.tcl $(TEMPLATE)
+	@mkdir -p build/log build/gds build/lef
+	@rm -f build/gds/$*.gds build/lef/$*.lef
+	KISMA_CELL=$< KISMA_OUT=build $(MAGIC) layout/build.tcl </dev/null \
+	    >build/log/$*.magic.log 2>&1 || { tail -5 build/log/$*.magic.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef
+
+layout: $(GDS)
+
+lef: $(BUILT_LEF)
+
+# ------------------------------------------------------------ committed views
+define copy_view
+cells/$(1)/$(1).lef: build/lef/$(1).lef
+	cp $$< $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call copy_view,$(cell))))
+
+views: $(LEF)
+
+# ------------------------------------------------------------ extraction
+extract: layout
+	$(SIGNOFF) extract $(CONFIG)
+
+# ------------------------------------------------------------ tests
+unit:
+	tclsh tests/run.tcl
+
+test: views unit
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
