@@ -9,7 +9,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  ?= signoff
 CONFIG   := signoff/kisma.toml
 
-CELLS := kisma__tap_1 kisma__fill_1 kisma__inv_1
+CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 kisma__inv_1
 
 TEMPLATE := layout/template.tcl layout/rules.tcl layout/build.tcl
 GDS      := $(CELLS:%=build/gds/%.gds)

@@ -390,3 +390,10 @@ proc kisma::insert_site {from to} {
     puts -nonewline $out [string range $text $at end]
     close $out
 }
+
+# ------------------------------------------------------------ filler
+proc kisma::filler {sites} {
+    begin kisma__fill_$sites $sites {VGND VNB VPB VPWR} "CORE SPACER"
+    rails
+    bands logic
+}

@@ -1,7 +1,5 @@
 # ======================================================================
-# kisma__fill_1.tcl         filler, one site
+# kisma__fill_1.tcl         filler, 1 site
 # ======================================================================
 
-kisma::begin kisma__fill_1 1 {VGND VNB VPB VPWR} "CORE SPACER"
-kisma::rails
-kisma::bands logic
+kisma::filler 1

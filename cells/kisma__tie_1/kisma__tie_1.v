@@ -1,0 +1,20 @@
+// ======================================================================
+// kisma__tie_1.v            constant HI and LO model
+// ======================================================================
+
+`timescale 1ns / 1ps
+`celldefine
+module kisma__tie_1 (
+`ifdef USE_POWER_PINS
+    inout  VGND,
+    inout  VNB,
+    inout  VPB,
+    inout  VPWR,
+`endif
+    output HI,
+    output LO
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
