@@ -7,6 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  ?= signoff
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIG   := signoff/kisma.toml
 
 CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 kisma__inv_1
@@ -16,7 +17,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract test unit clean
+.PHONY: all layout lef views extract test unit tapspace clean
 
 all: views
 
@@ -49,10 +50,18 @@ extract: layout
 	$(SIGNOFF) extract $(CONFIG)
 
 # ------------------------------------------------------------ tests
-unit:
+unit: layout
 	tclsh tests/run.tcl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: views unit
+# Latch-up reach of the drawn cells at the block's tapcell distance
+TAP_DISTANCE := 14
+tapspace: layout
+	$(PYTHON) layout/tapspace.py --tap build/gds/kisma__tap_1.gds \
+	    --distance $(TAP_DISTANCE) $(filter-out build/gds/kisma__tap_1.gds,$(GDS)) \
+	    | tee build/tapspace.txt
+
+test: views unit tapspace
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -1,0 +1,155 @@
+.. ======================================================================
+.. design_review.rst         review findings and what covers them
+.. ======================================================================
+
+==========================
+KISMA Design Review Table
+==========================
+
+1 Findings of the First Review
+==============================
+
+The plan was reviewed before any cell was drawn. Each finding is kept below
+with the case that fails without the fix, its severity, the fix taken, and
+the test or run that covers it. A row whose test belongs to a later part of
+the work names that part, and the part stands in ``signoff/pending`` until
+it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - In a block floorplanned on ``unithd`` with ``kisma_dh`` as an
+       additional site, met1 follow-pins built on the double-height rows
+       put VPWR on the cells' ground edges and short the supplies, and the
+       filler stops with DPL-0002 on the empty ``unithd`` rows.
+     - The rails are built while the ``unithd`` rows exist, and those rows
+       are removed before taps, placement and filler.
+     - ``signoff`` ``routed`` (DRC and LVS of the routed block). Comes with
+       the test block part; ``kisma:routed`` is pending.
+   * - R2
+     - high
+     - ``tapcell -distance 14`` staggers alternate rows, which leaves the
+       first 27.6 um of those rows untapped and breaks LU.3 for a pFET
+       near the core edge.
+     - ``-distance 14`` is half the in-row pitch, and
+       ``-endcap_master kisma__tap_1`` taps both ends of every row.
+     - ``layout/tapspace.py`` and ``tests/test_tapspace.py`` (this part,
+       derivation in the datasheet, section 3); ``signoff`` ``routed`` with
+       Magic's full rules comes with the test block part.
+   * - R3
+     - high
+     - At ss_n40C_0v40 a gate is about 230 times slower than at tt. A window
+       scaled from tt ends before the output crosses 50 %, and the default
+       6 ns vector step of ``signoff`` fails ``logic``.
+     - Index grids and stop times from a delay measured per corner, a
+       settle check that fails, and a ``step_ns`` above the slow delay.
+     - ``signoff`` ``logic`` at ss (this part: ``step_ns`` is set for
+       ``kisma__inv_1`` until its Liberty exists). Characteriser tests and
+       ``arcs`` come with the characteriser part.
+   * - R4
+     - high
+     - The default gmin of 1e-12 S adds a current as large as a device's
+       off current at ss_n40C_0v40, which hides the Schmitt hysteresis and
+       halves the SNM of a NAND3 pair.
+     - ``gmin=1e-16 abstol=1e-16`` once in ``[spice] options`` of
+       ``signoff/kisma.toml``, read from there by every deck writer.
+     - The option is in ``signoff/kisma.toml`` (this part) and the sizing
+       decks of ``study/sizing`` use it. The repeat at gmin 1e-18 comes
+       with the characteriser part (``tools:gmin_check`` is pending).
+   * - R5
+     - high
+     - A clock-pin limit of 1.0 fF is below any static CMOS input.
+     - The limit is 1.2 fF in the locked limits.
+     - ``spec:clock_cap_dfrlc_1`` and a gate-charge hand calculation, with
+       the flop (pending).
+   * - R6
+     - high
+     - At fs and 125 C a minimum pFET leaks more than a minimum nFET
+       conducts, so pairs become monostable and latches lose a 0, outside
+       the five corners that the datasheet covers.
+     - The specified range is the five points; every row has stretch twins
+       at -40 C, 125 C and 0.30 V that are printed and gate nothing.
+     - Stretch rows in every ``signoff run``; ``make temperature`` with
+       the study (pending).
+   * - R7
+     - medium
+     - Targets that wrote the committed views made ``rebuilt`` compare a
+       file with itself.
+     - Views are built under ``build/`` and copied by ``make views``.
+     - ``signoff`` ``rebuilt`` on the LEF files (this part).
+   * - R8
+     - medium
+     - Pairing a whole Schmitt curve with the other cell counts hysteresis
+       against the pair.
+     - Each wing uses the branch that the Schmitt cell is on in that state.
+     - A piecewise-linear case in ``tests/cases``, with the SNM tool
+       (pending).
+   * - R9
+     - medium
+     - At ss_n40C_0v40 the far input of a NAND3 stack scores lower than
+       the nearest one, against the reference paper's order.
+     - The far-input fault is caught structurally, and the SNM change is a
+       score per corner.
+     - Harness test and ``make study``, with the SNM tool (pending).
+   * - R10
+     - medium
+     - On two cores the run grows past the budget, and one deck per row
+       loads the models hundreds of times.
+     - One deck per corner for all pairs, one ngspice session per cell and
+       corner, and a measured two-core time.
+     - CI log times; ``taskset -c 0,1 make test`` (this part, measured
+       times in the datasheet, section 5).
+   * - R11
+     - low
+     - A down-sweep ends slightly below 0 V and a 0.7 mV step ends short of
+       0.30 V, so a strict span check refuses good files.
+     - Span checked within half a step.
+     - SNM tool tests on both files, with the SNM tool (pending).
+
+2 Cases of the Second Review
+============================
+
+A second reading of the plan raised four cases. Each was checked against
+the design as it stands, with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Disposition
+     - Covered by
+   * - S1
+     - A double-height cell of two sites is already larger than the kit's
+       three-site inverter, NAND2 and NOR2, and no check fails when a cell
+       misses the kit's area, delay or energy.
+     - Held. ``kisma__inv_1`` needs three sites, 7.51 um2 against 3.75 um2
+       for ``sky130_fd_sc_hd__inv_1``. A single-height template is a change
+       of plan, so the case stays open.
+     - ``compare:kisma__inv_1:area`` and ``tools:compare`` in
+       ``signoff/pending``; figures in the datasheet, section 4.
+   * - S2
+     - The master and slave loops of the flop have no noise margin row and
+       are not in the mismatch runs.
+     - Held for the plan; the flop is not built yet.
+     - ``benches:flop_loop_mec`` in ``signoff/pending``.
+   * - S3
+     - The macro has no Liberty, so a hold race at DIN against a user's flop
+       on the same clock goes unseen.
+     - Held for the plan; the macro is not built yet.
+     - ``tools:macro_liberty`` in ``signoff/pending``.
+   * - S4
+     - The library has no buffer, so clock tree synthesis and hold repair
+       cannot run, and the test block skips them.
+     - Held for the plan; the buffers and the block are not built yet.
+     - ``cells:kisma__buf_2``, ``cells:kisma__buf_4`` and
+       ``tools:block_timing`` in ``signoff/pending``.
