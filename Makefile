@@ -3,6 +3,7 @@
 # ======================================================================
 
 SHELL    := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
