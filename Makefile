@@ -51,9 +51,11 @@ extract: layout
 	$(SIGNOFF) extract $(CONFIG)
 
 # ------------------------------------------------------------ tests
+# Both suites run, so both counts reach the CI summary
 unit: layout
-	tclsh tests/run.tcl
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	tclsh tests/run.tcl; tcl=$$?; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests; py=$$?; \
+	test $$tcl -eq 0 -a $$py -eq 0
 
 # Latch-up reach of the drawn cells at the block's tapcell distance
 TAP_DISTANCE := 14
