@@ -10,19 +10,28 @@ namespace eval kisma {
     variable ports {}
     variable placed {}
 
+    # ------------------------------------------------------------ side margins (um)
+    # Half of each spacing rule, so that any two cells abut cleanly
+    variable poly_margin  [expr {$rule(poly.2) / 2.0}]
+    variable diff_margin  [expr {$rule(difftap.3) / 2.0}]
+    variable li_margin    [expr {$rule(li.3) / 2.0}]
+
     # ------------------------------------------------------------ band edges (um)
     # The implant bands meet at fixed heights in every cell, so any two cells
-    # abut with no implant step. nwell_low is set so that a pFET drawn 0.18 um
-    # inside the well clears an nFET 0.34 um outside it.
-    variable nwell_low    1.305
-    variable implant_edge 1.14
-    variable ndiff_low    0.235
-    variable ndiff_high   0.96
-    variable poly_margin  0.105
-    variable diff_margin  0.135
-    variable li_margin    0.085
+    # abut with no implant step. The edge sits on the 0.01 um grid of Magic's
+    # mask hints.
+    variable implant_edge 1.20
+    variable ndiff_low    [snap [expr {$poly_margin + $rule(poly.8)}]]
+    variable ndiff_high   [snap [expr {$implant_edge - $rule(lvtn.4b)}]]
+    variable nwell_low    [snap [expr {$ndiff_high + $rule(difftap.9)}]]
+    variable pdiff_low    [snap [expr {$nwell_low + $rule(difftap.8)}]]
+
+    # The well runs past both sides by as much as the kit's cells do
     variable nwell_overhang 0.19
-    variable tap_psdm     {0.38 1.52}
+
+    # Tap implants: nsdm of the band width at each edge, then psdm up to
+    # nsd.1 clear of the logic cells' nsdm band
+    variable tap_psdm [list $rule(nsd.1) [snap [expr {$implant_edge + $rule(nsd.1)}]]]
 }
 
 # ------------------------------------------------------------ geometry
@@ -364,7 +373,7 @@ proc kisma::finish {outdir} {
     select top cell
     box_um 0 0 $width $cell_height
 
-    foreach sub {gds lef mag} {
+    foreach sub {gds lef} {
         file mkdir [file join $outdir $sub]
     }
     gds write [file join $outdir gds $cell.gds]

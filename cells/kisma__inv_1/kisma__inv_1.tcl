@@ -2,9 +2,10 @@
 # kisma__inv_1.tcl          inverter, double height
 # ======================================================================
 
-# nFET finger in each row, one pFET about VPWR
-set wn 0.725
-set wp 1.68
+# nFET finger in each row, one pFET about VPWR. The fs corner sets the
+# nFET at the widest finger that the row holds (study/sizing).
+set wn [kisma::snap [expr {$kisma::ndiff_high - $kisma::ndiff_low}]]
+set wp 1.28
 
 kisma::begin kisma__inv_1 3 {A VGND VNB VPB VPWR Y}
 kisma::rails {{0.635 0.805}}
@@ -45,7 +46,7 @@ set y_high [kisma::snap [expr {[lindex $top 3] + $kisma::rule(li.5)}]]
 kisma::pin Y locali {*}[lrange $bottom 0 0] $y_low [lindex $bottom 1] $y_high output signal
 
 # input contact beside the lower nFET
-kisma::poly [expr {$gate_x + $length}] 1.05 0.925 1.38
-kisma::poly_contact 1.06 1.215 y
+kisma::poly [expr {$gate_x + $length}] 1.15 0.925 1.48
+kisma::poly_contact 1.06 1.315 y
 kisma::li 0.975 0.255 1.145 2.465
 kisma::pin A locali 0.975 0.255 1.145 2.465 input signal
