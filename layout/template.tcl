@@ -161,6 +161,20 @@ proc kisma::rail_pieces {gaps} {
     return $pieces
 }
 
+# Edge of the li1 under the rail at y, on side low or high
+proc kisma::rail_edge {y side} {
+    variable rule
+    set half [expr {$rule(li.1) / 2.0}]
+    return [snap [expr {$side eq "low" ? $y - $half : $y + $half}]]
+}
+
+# Nearest y that a separate li1 shape may reach, li.3 clear of that rail
+proc kisma::rail_clear {y side} {
+    variable rule
+    set reach [expr {$rule(li.1) / 2.0 + $rule(li.3)}]
+    return [snap [expr {$side eq "above" ? $y + $reach : $y - $reach}]]
+}
+
 # ------------------------------------------------------------ wells and bands
 # kind logic: nsdm by the ground edges, psdm about VPWR
 # kind tap:   the implants swap, for the taps under each rail
@@ -303,6 +317,8 @@ proc kisma::poly_contact {x y {dir x}} {
         [snap [expr {$x + $h + $ex}]] [snap [expr {$y + $h + $ey}]]
     paint_rect polycont [snap [expr {$x - $h}]] [snap [expr {$y - $h}]] \
         [snap [expr {$x + $h}]] [snap [expr {$y + $h}]]
+    return [list [snap [expr {$x - $h - $ex}]] [snap [expr {$y - $h - $ey}]] \
+                [snap [expr {$x + $h + $ex}]] [snap [expr {$y + $h + $ey}]]]
 }
 
 # Tap: a column of tap contacts on a strip of tap diffusion

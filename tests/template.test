@@ -76,6 +76,12 @@ test rails-1.3 {no gap} {
     set kisma::width 0.46
     kisma::rail_pieces {}
 } {{0 0.46}}
+test rails-2.1 {li1 rail edges about a rail} {
+    list [kisma::rail_edge 0 low] [kisma::rail_edge 5.44 high]
+} {-0.085 5.525}
+test rails-2.2 {a separate li1 shape stays li.3 clear of the rail} {
+    list [kisma::rail_clear 0 above] [kisma::rail_clear 2.72 below]
+} {0.255 2.465}
 test hints-1.1 {hints are written in 0.01 um} {
     kisma::hint_value {{0 0 0.46 1.14}}
 } {0 0 46 114}

@@ -20,14 +20,14 @@ set p_high 2.22
 # pull-down, source on the left
 kisma::gate nfet_01v8_lvt $gate_x $n_low $n_high $length
 set source [kisma::diff_column ndiff $gate_x $gate_x2 left $n_low $n_high]
-kisma::column_li $source y -0.085
+kisma::column_li $source y [kisma::rail_edge 0 low]
 set drain [kisma::diff_column ndiff $gate_x $gate_x2 right $n_low $n_high]
 kisma::column_li $drain y
 
 # pull-up, source on the right
 kisma::gate pfet_01v8 $gate_x $p_low $p_high $length
 set source [kisma::diff_column pdiff $gate_x $gate_x2 right $p_low $p_high]
-kisma::column_li $source y "" 2.635
+kisma::column_li $source y "" [kisma::rail_edge $kisma::row_height low]
 set drain [kisma::diff_column pdiff $gate_x $gate_x2 left $p_low $p_high]
 kisma::column_li $drain y 0.87
 

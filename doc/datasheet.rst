@@ -1,0 +1,135 @@
+.. ======================================================================
+.. datasheet.rst             KISMA cell library datasheet
+.. ======================================================================
+
+====================
+KISMA Cell Library
+====================
+
+1 Cell Template
+===============
+
+Every cell spans two 2.72 um rows. The lower row is upright and the upper
+row is mirrored, so the n-well is one band about VPWR and both outer edges
+are ground. The implant bands meet at the same heights in every cell, so any
+two cells abut in any flip. The values below are those of
+``layout/template.tcl``, where each one is derived from the kit rule that it
+serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Feature
+     - Value
+   * - Site
+     - ``kisma_dh``, 0.46 x 5.44 um, CLASS CORE, SYMMETRY X
+   * - Width
+     - whole number of sites
+   * - VGND rails
+     - met1, 0.48 um, centred on y = 0 and y = 5.44
+   * - VPWR rail
+     - met1, 0.48 um, centred on y = 2.72
+   * - Rail stitching
+     - li1 (0.17 um) under each rail, mcon on a 0.46 um pitch; a signal
+       that crosses VPWR on li1 opens a gap in the li1 rail
+   * - N-well
+     - y = 1.36 to 4.08 um, 0.19 um past both sides
+   * - nsdm and lvtn bands
+     - y = 0 to 1.20 um and 4.24 to 5.44 um, edge to edge
+   * - psdm band
+     - y = 1.20 to 4.24 um, edge to edge
+   * - nFET diffusion
+     - y = 0.235 to 1.02 um in the lower row (mirrored in the upper row)
+   * - Cell boundary
+     - areaid.standardc (81/4) over the whole outline
+   * - Body pins
+     - VPB on the n-well, VNB on the substrate, tied only by the tap
+
+The tap cell swaps the implants about its contacts. It keeps nsdm in its
+outer 0.38 um, as the logic cells do, and its psdm runs from 0.38 um to
+1.58 um, which overlaps the logic cells' psdm band and clears their nsdm
+band by nsd.1 (0.38 um). No corner of its implants can then meet a corner
+of a neighbour's implant of the same kind, in its own row or in the next.
+
+2 Cells
+=======
+
+The cells of the first stage are listed below. Areas are those that
+``signoff`` reports for the drawn layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 12 40
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - Contents
+   * - ``kisma__tap_1``
+     - 1
+     - 2.50
+     - p-taps in both nFET bands, n-tap under VPWR
+   * - ``kisma__tie_1``
+     - 3
+     - 7.51
+     - HI and LO from a cross-coupled pair, nFET 0.42/0.15 and
+       pFET 0.42/0.15, so no gate is tied to a rail
+   * - ``kisma__fill_1``, ``_2``, ``_4``, ``_8``
+     - 1, 2, 4, 8
+     - 2.50 per site
+     - rails, well and bands only
+   * - ``kisma__inv_1``
+     - 3
+     - 7.51
+     - two ``nfet_01v8_lvt`` fingers of 0.785/0.15 (one per row) and one
+       ``pfet_01v8`` of 1.28/0.15 about VPWR, on one poly line
+
+3 Tap Spacing
+=============
+
+The latch-up rules LU.2 and LU.3 require every n-diffusion to lie within
+15 um of a p-tap contact and every p-diffusion within 15 um of an n-tap
+contact. Each ``kisma_dh`` row has its own n-well, so a row's pFETs are
+tapped only by the taps of that row. With taps at an in-row pitch P, the
+farthest diffusion lies P/2 from the nearest tap contacts horizontally, and
+its distance to the contact is
+
+    d = sqrt((P/2 - w/2)^2 + dy^2)
+
+where w is the width of the contact (0.17 um) and dy is the largest
+vertical distance from a diffusion of a cell to the nearest contact of the
+other type in the tap. ``layout/tapspace.py`` measures dy on the drawn GDS
+of every cell. The table gives its output for ``make tapspace`` at commit
+e4787a5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15
+
+   * - Cell
+     - dy, n-diffusion (um)
+     - dy, p-diffusion (um)
+   * - ``kisma__inv_1``
+     - 0.440
+     - 0.215
+   * - ``kisma__tie_1``
+     - 0.440
+     - 0.495
+   * - fill cells
+     - none
+     - none
+
+The worst dy is 0.495 um, from the tie cell's pFET, which sits in the lower
+half of the well. The largest pitch that meets the rules is then
+30.15 um, or 65 sites (29.90 um). ``tapcell -distance 14`` places taps at an
+in-row pitch of 28 um rounded down to whole sites, which is 60 sites
+(27.60 um), because ``-distance`` is half the in-row pitch. At that pitch d
+is 13.72 um, which leaves 1.28 um of margin. The architecture's estimate of
+dy (about 2.2 um) assumed a tap only under the rails, and the drawn tap
+reaches the nFET bands and the middle of the well, so the margin is larger
+than the 0.9 um first estimated.
+
+Alternate rows start their taps half a pitch in, so ``-endcap_master
+kisma__tap_1`` also places a tap at both ends of every row. The routed block
+is the final check, with Magic's full rules, and comes with the test block.
