@@ -133,3 +133,144 @@ than the 0.9 um first estimated.
 Alternate rows start their taps half a pitch in, so ``-endcap_master
 kisma__tap_1`` also places a tap at both ends of every row. The routed block
 is the final check, with Magic's full rules, and comes with the test block.
+
+4 Inverter Sizing
+=================
+
+At 0.40 V both devices are in weak inversion, and the skewed corners move
+the switching point far from mid-supply. In the fs section of the kit's
+models the lvt nFET is the weak device, so fs sets the sizing. The noise
+margin at fs grows with nFET width, and the pFET width hardly matters above
+1.28 um. ``kisma__inv_1`` therefore has two nFET fingers of 0.785 um, the
+widest that a row holds, and one pFET of 1.28 um. The table gives the
+switching point and the MEC noise margin of two inverters back to back,
+from ``$PYTHON_EXE study/sizing/inv_1_check.py --extract`` at commit
+d747d77, for the schematic and for the netlist that ``signoff extract``
+writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 14 14 14 14 12
+
+   * - Corner
+     - Temp (C)
+     - VDD (V)
+     - VM sch. (mV)
+     - VM ext. (mV)
+     - MEC sch. (mV)
+     - MEC ext. (mV)
+     - MEC / VDD
+   * - tt
+     - 25
+     - 0.40
+     - 226.0
+     - 226.0
+     - 141.6
+     - 141.6
+     - 0.354
+   * - ss
+     - -40
+     - 0.40
+     - 195.6
+     - 196.8
+     - 157.9
+     - 159.9
+     - 0.395
+   * - ff
+     - 125
+     - 0.40
+     - 254.4
+     - 254.4
+     - 111.4
+     - 111.4
+     - 0.278
+   * - sf
+     - 25
+     - 0.40
+     - 144.6
+     - 144.6
+     - 122.1
+     - 122.1
+     - 0.305
+   * - fs
+     - 25
+     - 0.40
+     - 307.2
+     - 307.2
+     - 76.4
+     - 76.4
+     - 0.191
+   * - tt (stretch)
+     - 25
+     - 0.30
+     - 178.4
+     - 178.4
+     - 95.4
+     - 95.4
+     - 0.318
+
+Every 0.40 V corner meets the 0.15 VDD limit, with 16 mV to spare at fs.
+The MEC is computed by ``study/sizing/mec.py`` and repeated by a direct
+square search in the same run, which must agree within 0.5 mV. These
+figures are study figures. The specification row ``snm_inv_inv`` is judged
+by ``signoff`` once the SNM bench exists.
+
+5 Comparison with the Kit
+=========================
+
+The kit's ``sky130_fd_sc_hd__inv_1`` was simulated beside ``kisma__inv_1``
+at tt, 25 C and 0.40 V, each driven by a copy of itself and loaded by four
+copies of itself, by ``$PYTHON_EXE study/sizing/kit_compare.py`` at commit
+d747d77. Both are schematics without wiring or junction capacitance. The
+energy is all the charge drawn from the cell's supply over one input cycle,
+times VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 12 18 22
+
+   * - Quantity
+     - Unit
+     - ``kisma__inv_1``
+     - ``sky130_fd_sc_hd__inv_1``
+   * - Rise delay, 50 % to 50 %
+     - ns
+     - 287
+     - 11392
+   * - Fall delay, 50 % to 50 %
+     - ns
+     - 251
+     - 6132
+   * - Energy per cycle, FO4
+     - fJ
+     - 1.98
+     - 1.03
+   * - Leakage, input low
+     - pA
+     - 0.74
+     - 0.03
+   * - Leakage, input high
+     - pA
+     - 6.01
+     - 0.01
+   * - Area
+     - um2
+     - 7.51
+     - 3.75
+
+The inverter is 25 to 40 times faster than the kit's at the same supply,
+because the lvt nFET and the standard pFET carry far more current at 0.40 V
+than the kit's standard nFET and high-threshold pFET. It loses on area and
+energy. Its FO4 load is larger (10.7 fF against 5.6 fF), and a double-height
+cell of three sites is twice the kit's three-site cell. Its leakage is also
+higher, by the same device choice that makes it fast. The cell therefore
+stands in ``signoff/pending`` as ``compare:kisma__inv_1:area``,
+``compare:kisma__inv_1:energy`` and ``compare:kisma__inv_1:leakage``.
+
+The fall delay was checked by hand as C x VDD/2 / I, from the charge that
+leaves the load (10.67 fF) and the pull-down current at half supply
+(12.43 nA). The estimate of 172 ns is 1.46 times short of the simulated
+251 ns, which is the expected effect of the ramp input. The energy was
+checked as C x VDD^2 of the load alone, 1.71 fJ, which is 86 % of the
+simulated figure; the rest is the cell's own drain capacitance, crowbar
+current and leakage.

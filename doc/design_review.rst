@@ -106,7 +106,7 @@ it is built.
      - One deck per corner for all pairs, one ngspice session per cell and
        corner, and a measured two-core time.
      - CI log times; ``taskset -c 0,1 make test`` (this part, measured
-       times in the datasheet, section 5).
+       times in the datasheet, section 6).
    * - R11
      - low
      - A down-sweep ends slightly below 0 V and a 0.7 mV step ends short of
@@ -133,10 +133,13 @@ the design as it stands, with the shortest run that shows it.
        three-site inverter, NAND2 and NOR2, and no check fails when a cell
        misses the kit's area, delay or energy.
      - Held. ``kisma__inv_1`` needs three sites, 7.51 um2 against 3.75 um2
-       for ``sky130_fd_sc_hd__inv_1``. A single-height template is a change
-       of plan, so the case stays open.
-     - ``compare:kisma__inv_1:area`` and ``tools:compare`` in
-       ``signoff/pending``; figures in the datasheet, section 4.
+       for ``sky130_fd_sc_hd__inv_1``. At tt and 0.40 V it is 25 to 40
+       times faster, but draws 1.98 fJ against 1.03 fJ per FO4 cycle and
+       leaks more. A single-height template is a change of plan, so the
+       case stays open.
+     - ``compare:kisma__inv_1:area``, ``:energy``, ``:leakage`` and
+       ``tools:compare`` in ``signoff/pending``; figures in the
+       datasheet, section 5.
    * - S2
      - The master and slave loops of the flop have no noise margin row and
        are not in the mismatch runs.
