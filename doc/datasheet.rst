@@ -274,3 +274,29 @@ leaves the load (10.67 fF) and the pull-down current at half supply
 checked as C x VDD^2 of the load alone, 1.71 fJ, which is 86 % of the
 simulated figure; the rest is the cell's own drain capacitance, crowbar
 current and leakage.
+
+6 Build and Test Time
+=====================
+
+The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven
+cells, runs the tcltest and pytest suites and the tap spacing check, and
+ends with ``signoff run signoff/kisma.toml``. It was timed at commit
+f4d10d2 on the 8-core machine and again restricted to two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Run
+     - 8 cores (s)
+     - 2 cores (s)
+   * - ``make test`` inside CI
+     - 13
+     - 16
+   * - ``bash .ci/run``, wall time
+     - 14
+     - 17
+
+The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
+sweep of section 4 is not part of CI. It holds 1,375 inverters per corner
+and took about 4 minutes on six cores, with about 2.6 GB per corner.
