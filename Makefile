@@ -4,7 +4,10 @@
 
 SHELL    := /bin/bash
 .SHELLFLAGS := -o pipefail -c
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  ?= signoff

@@ -267,7 +267,7 @@ higher, by the same device choice that makes it fast. The cell therefore
 stands in ``signoff/pending`` as ``compare:kisma__inv_1:area``,
 ``compare:kisma__inv_1:energy`` and ``compare:kisma__inv_1:leakage``.
 
-The fall delay was checked by hand as C x VDD/2 / I, from the charge that
+The fall delay was compared with the hand calculation C x VDD/2 / I, from the charge that
 leaves the load (10.67 fF) and the pull-down current at half supply
 (12.43 nA). The estimate of 172 ns is 1.46 times short of the simulated
 251 ns, which is the expected effect of the ramp input. The energy was

@@ -9,9 +9,9 @@ KISMA Design Review Table
 1 Findings of the First Review
 ==============================
 
-The plan was reviewed before any cell was drawn. Each finding is kept below
-with the case that fails without the fix, its severity, the fix taken, and
-the test or run that covers it. A row whose test belongs to a later part of
+The findings below come from the review of the plan before any cell was
+drawn. Each one is kept with the case that fails without the fix, its
+severity, the fix taken, and the test or run that covers it. A row whose test belongs to a later part of
 the work names that part, and the part stands in ``signoff/pending`` until
 it is built.
 

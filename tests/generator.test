@@ -6,7 +6,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists ::env(PDK_ROOT)]} {
+    error "generator.test: PDK_ROOT is not set"
+}
+set pdk $::env(PDK_ROOT)
 set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 
 # Runs layout/build.tcl on one generator; returns {status gds_written}

@@ -1,4 +1,7 @@
-# ---- inv_1_check.py : kisma__inv_1 as drawn, DC margin check ---------------
+# ======================================================================
+# inv_1_check.py            kisma__inv_1 as drawn, DC margin check
+# ======================================================================
+
 import argparse
 import concurrent.futures
 import os

@@ -1,4 +1,7 @@
-# ---- inv_1_dc.py : kisma__inv_1 DC sizing sweep over corners ---------------
+# ======================================================================
+# inv_1_dc.py               kisma__inv_1 DC sizing sweep over corners
+# ======================================================================
+
 import argparse
 import concurrent.futures
 import csv
@@ -80,7 +83,9 @@ def drawn_size(path=CELL_SPICE):
 # ---- deck ------------------------------------------------------------------
 
 def model_library():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit(f"{pathlib.Path(__file__).name}: PDK_ROOT is not set")
     return f"{root}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 

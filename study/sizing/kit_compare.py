@@ -1,4 +1,7 @@
-# ---- kit_compare.py : kisma and kit inv_1 FO4 comparison -------------------
+# ======================================================================
+# kit_compare.py            kisma and kit inv_1 FO4 comparison
+# ======================================================================
+
 import argparse
 import concurrent.futures
 import math
@@ -46,7 +49,9 @@ def fill(template, values):
 
 
 def simulate(cell, half, size, folder):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit(f"{pathlib.Path(__file__).name}: PDK_ROOT is not set")
     fields = {
         "MODELS": f"{root}/sky130A/libs.tech/combined/sky130.lib.spice",
         "KIT_CELLS": f"{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",

@@ -1,4 +1,6 @@
-* ---- kit_compare.spice : inv_1 FO4 testbench, tt 25C ----------------------
+* ======================================================================
+* kit_compare.spice         inv_1 FO4 testbench, tt 25C
+* ======================================================================
 * @CELL@ is the cell under test. kit_compare.py fills in the @...@ fields.
 .lib @MODELS@ tt
 .include @KIT_CELLS@

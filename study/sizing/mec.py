@@ -1,4 +1,7 @@
-# ---- mec.py : switching point and butterfly noise margin -------------------
+# ======================================================================
+# mec.py                    switching point and butterfly noise margin
+# ======================================================================
+
 import sys
 
 import numpy as np

@@ -21,7 +21,7 @@ The tools below are expected on the PATH. `.ci/run` installs the Debian and PyPI
 | `tclsh`    | tcltest suites                                   |
 | `$PYTHON_EXE` | pytest suites and KLayout scripts             |
 
-The sky130A PDK is found under `PDK_ROOT` (default `/opt/pdk`).
+The build reads the sky130A PDK from `PDK_ROOT`, and the Python scripts run under `PYTHON_EXE`, which must have the `klayout` module. Both variables must be set.
 
 ## 2 Source Tree
 
