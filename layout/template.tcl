@@ -10,11 +10,9 @@ namespace eval kisma {
     variable ports {}
     variable placed {}
 
-    # ------------------------------------------------------------ side margins (um)
-    # Half of each spacing rule, so that any two cells abut cleanly
+    # ------------------------------------------------------------ side margin (um)
+    # Half of poly.2, so that two cells' poly ends clear each other
     variable poly_margin  [expr {$rule(poly.2) / 2.0}]
-    variable diff_margin  [expr {$rule(difftap.3) / 2.0}]
-    variable li_margin    [expr {$rule(li.3) / 2.0}]
 
     # ------------------------------------------------------------ band edges (um)
     # The implant bands meet at fixed heights in every cell, so any two cells
@@ -24,7 +22,6 @@ namespace eval kisma {
     variable ndiff_low    [snap [expr {$poly_margin + $rule(poly.8)}]]
     variable ndiff_high   [snap [expr {$implant_edge - $rule(lvtn.4b)}]]
     variable nwell_low    [snap [expr {$ndiff_high + $rule(difftap.9)}]]
-    variable pdiff_low    [snap [expr {$nwell_low + $rule(difftap.8)}]]
 
     # The well runs past both sides by as much as the kit's cells do
     variable nwell_overhang 0.19
@@ -41,6 +38,7 @@ proc kisma::flip {y} {
 }
 
 proc kisma::box_um {x1 y1 x2 y2} {
+    variable cell
     set coords {}
     foreach v [list $x1 $y1 $x2 $y2] {
         if {![on_grid $v]} {
@@ -177,15 +175,13 @@ proc kisma::rail_clear {y side} {
 
 # ------------------------------------------------------------ wells and bands
 # kind logic: nsdm by the ground edges, psdm about VPWR
-# kind tap:   the implants swap, for the taps under each rail
+# kind tap:   psdm about the substrate taps, nsdm about the well tap
 proc kisma::bands {{kind logic} {body_pins 1}} {
+    variable cell
     variable width
     variable cell_height
     variable nwell_low
     variable implant_edge
-    variable ndiff_high
-    variable rule
-
     variable nwell_overhang
     variable tap_psdm
 

@@ -82,6 +82,10 @@ test rails-2.1 {li1 rail edges about a rail} {
 test rails-2.2 {a separate li1 shape stays li.3 clear of the rail} {
     list [kisma::rail_clear 0 above] [kisma::rail_clear 2.72 below]
 } {0.255 2.465}
+test grid-1.1 {a coordinate off the 0.005 um grid is refused} -body {
+    set kisma::cell grid_case
+    kisma::box_um 0.0025 0 0.46 5.44
+} -returnCodes error -match glob -result {*grid_case: coordinate 0.0025 um is off the 0.005 um grid*}
 test hints-1.1 {hints are written in 0.01 um} {
     kisma::hint_value {{0 0 0.46 1.14}}
 } {0 0 46 114}
