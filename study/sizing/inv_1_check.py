@@ -106,21 +106,7 @@ def run_corner(corner, netlists, work):
     folder = work / label
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / "dc.raw"
-    raw.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(inv_1_dc.SPICEINIT)
-    (folder / "deck.spice").write_text(deck(lib, temp, vdd, netlists))
-
-    start = time.time()
-    with open(folder / "ngspice.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
-                             stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    wall = time.time() - start
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
-    errors = [line for line in (folder / "ngspice.log").read_text().splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if errors:
-        raise RuntimeError(f"ngspice reported '{errors[0].strip()}', see {folder / 'ngspice.log'}")
+    wall = inv_1_dc.run_ngspice(folder, deck(lib, temp, vdd, netlists))
 
     vectors = mec.read_raw(raw)
     missing = [name for name in ["v(a)"] + [f"v(y_{view})" for view, _ in VIEWS]

@@ -127,19 +127,34 @@ def dc_deck(lib, temp, vdd, sizes, raw_name):
 
 # ---- run one corner --------------------------------------------------------
 
+def run_ngspice(folder, deck_text):
+    """Run one deck in its own folder, one thread; returns the wall time in s."""
+    raw = folder / "dc.raw"
+    raw.unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck_text)
+
+    start = time.time()
+    with open(folder / "ngspice.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
+                             stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    wall = time.time() - start
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
+    errors = [line for line in (folder / "ngspice.log").read_text().splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if errors:
+        raise RuntimeError(f"ngspice reported '{errors[0].strip()}', see {folder / 'ngspice.log'}")
+    if not raw.is_file():
+        raise RuntimeError(f"ngspice wrote no {raw}")
+    return wall
+
+
 def run_corner(corner, sizes, work):
     label, lib, temp, vdd = corner
     folder = work / label
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(dc_deck(lib, temp, vdd, sizes, "dc.raw"))
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.time()
-    with open(folder / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                       stdout=log, stderr=subprocess.STDOUT, check=True)
-    wall = time.time() - start
+    wall = run_ngspice(folder, dc_deck(lib, temp, vdd, sizes, "dc.raw"))
 
     vectors = mec.read_raw(folder / "dc.raw")
     vin = vectors["v(a)"]
