@@ -4,6 +4,9 @@
 
 SHELL    := /bin/bash
 .SHELLFLAGS := -o pipefail -c
+# Independent steps run side by side, one per core; each ngspice run has
+# one thread and a run folder of its own.
+MAKEFLAGS += --jobs=$(shell nproc) --output-sync=target
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
@@ -16,12 +19,16 @@ CONFIG   := signoff/kisma.toml
 
 CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 kisma__inv_1
 
+# Liberty corners; the typical one gives the Verilog delays
+CORNERS := tt_025C_0v40 ss_n40C_0v40 ff_125C_0v40
+TYPICAL := tt_025C_0v40
+
 TEMPLATE := layout/template.tcl layout/rules.tcl layout/build.tcl
 GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract test unit tapspace clean
+.PHONY: all layout lef views extract lib verilog test unit tapspace clean
 
 all: views
 
@@ -44,18 +51,64 @@ lef: $(BUILT_LEF)
 define copy_view
 cells/$(1)/$(1).lef: build/lef/$(1).lef
 	cp $$< $$@
+
+cells/$(1)/$(1).v: build/verilog/$(1).v
+	cp $$< $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call copy_view,$(cell))))
 
-views: $(LEF)
+views: $(LEF) $(CORNERS:%=lib/kisma__%.lib) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 
 # ------------------------------------------------------------ extraction
-extract: layout
-	$(SIGNOFF) extract $(CONFIG)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+
+# One signoff extract writes every cell's netlist
+build/extracted/.stamp: $(GDS) $(SCHEMATICS) $(CONFIG)
+	@mkdir -p build/extracted
+	$(SIGNOFF) extract $(CONFIG) >build/log/extract.log 2>&1 || { tail -5 build/log/extract.log; exit 1; }
+	@for file in $(EXTRACTED); do test -s $$file || { echo "no $$file"; exit 1; }; done
+	@touch $@
+
+extract: build/extracted/.stamp
+
+# ------------------------------------------------------------ characterisation
+# Each corner starts from the FO4 calibration of kisma__inv_1, then runs one
+# ngspice session per cell, side by side under make -j.
+CHAR     := tclsh char/char.tcl --config $(CONFIG)
+CHAR_SRC := $(wildcard char/*.tcl)
+LIBS     := $(CORNERS:%=build/lib/kisma__%.lib)
+
+define corner_rules
+build/char/$(1)/fo4.tcl: build/extracted/.stamp $(CHAR_SRC)
+	$(CHAR) calibrate $(1)
+
+build/char/$(1)/%.tcl: build/char/$(1)/fo4.tcl build/extracted/.stamp $(CHAR_SRC)
+	$(CHAR) cell $(1) $$*
+
+build/lib/kisma__$(1).lib: $(CELLS:%=build/char/$(1)/%.tcl) $(BUILT_LEF)
+	$(CHAR) lib $(1) $(CELLS)
+
+lib/kisma__$(1).lib: build/lib/kisma__$(1).lib
+	@mkdir -p lib
+	cp $$< $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+lib: $(LIBS)
+
+# ------------------------------------------------------------ Verilog
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+# Ports in the schematic's order, function and delays from the typical Liberty
+build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl
+	tclsh char/verilog.tcl build/lib/kisma__$(TYPICAL).lib $* cells/$*/$*.spice $@
+
+verilog: $(VERILOG)
 
 # ------------------------------------------------------------ tests
 # Both suites run, so both counts reach the CI summary
-unit: layout
+unit: layout lib verilog
 	tclsh tests/run.tcl; tcl=$$?; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests; py=$$?; \
 	test $$tcl -eq 0 -a $$py -eq 0
@@ -67,7 +120,9 @@ tapspace: layout
 	    --distance $(TAP_DISTANCE) $(filter-out build/gds/kisma__tap_1.gds,$(GDS)) \
 	    | tee build/tapspace.txt
 
-test: views unit tapspace
+# The committed views are left as they are, so that rebuilt compares them
+# with what this run built
+test: layout lib verilog unit tapspace
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

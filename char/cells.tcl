@@ -1,0 +1,92 @@
+# ======================================================================
+# cells.tcl                 logic function of each output, per cell
+# ======================================================================
+
+# Liberty function syntax. A cell that is not listed has no signal output
+# and goes into the Liberty as a physical cell (tap and fill).
+namespace eval char {
+    variable functions {
+        kisma__inv_1   {Y  "!A"}
+        kisma__tie_1   {HI "1"  LO "0"}
+    }
+}
+
+proc char::outputs {cell} {
+    variable functions
+    if {[dict exists $functions $cell]} {
+        return [dict get $functions $cell]
+    }
+    return {}
+}
+
+# ------------------------------------------------------------ boolean
+# Only !, &, |, parentheses, 0, 1 and pin names are accepted.
+proc char::function_expr {function} {
+    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $function]} {
+        error "char: cannot read the function '$function'"
+    }
+    set expression [string map {& " && " | " || "} $function]
+    regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $expression {$state(\1)} expression
+    return $expression
+}
+
+proc char::function_inputs {function} {
+    set names [regexp -all -inline {\m[A-Za-z_][A-Za-z0-9_]*\M} $function]
+    return [lsort -unique $names]
+}
+
+proc char::evaluate {function values} {
+    array set state $values
+    set expression [function_expr $function]
+    if {[catch {expr $expression} result]} {
+        error "char: cannot evaluate '$function' with $values: $result"
+    }
+    return [expr {$result ? 1 : 0}]
+}
+
+# Every assignment of the inputs, as a flat list of name-value lists
+proc char::states {inputs} {
+    set all {{}}
+    foreach input $inputs {
+        set next {}
+        foreach partial $all {
+            lappend next [concat $partial [list $input 0]] [concat $partial [list $input 1]]
+        }
+        set all $next
+    }
+    return $all
+}
+
+# ------------------------------------------------------------ arcs
+# For one output and one input, the side states in which the output
+# follows that input, and the sense. Returns {sense {side ...}}.
+proc char::arc {function input inputs} {
+    set sides {}
+    set senses {}
+    set others [lsearch -all -inline -not -exact $inputs $input]
+    foreach side [states $others] {
+        set low  [evaluate $function [concat $side [list $input 0]]]
+        set high [evaluate $function [concat $side [list $input 1]]]
+        if {$low == $high} {
+            continue
+        }
+        lappend sides $side
+        lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+    }
+    if {[llength $sides] == 0} {
+        return {}
+    }
+    set senses [lsort -unique $senses]
+    if {[llength $senses] > 1} {
+        error "char: '$function' is not unate in $input; the characteriser has no non-unate arcs"
+    }
+    return [list [lindex $senses 0] $sides]
+}
+
+proc char::when {state} {
+    set terms {}
+    foreach {name value} $state {
+        lappend terms [expr {$value ? $name : "!$name"}]
+    }
+    return [join $terms &]
+}

@@ -1,0 +1,341 @@
+# ======================================================================
+# verilog.tcl               cell Verilog models from the typical Liberty
+# ======================================================================
+
+foreach part {netlist libread} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+
+namespace eval char {
+    variable verilog_power {VGND VNB VPB VPWR}
+}
+
+# ------------------------------------------------------------ netlist ports
+proc char::verilog_ports {path cell} {
+    set ports [dict get [read_netlist $path $cell] ports]
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "char: .subckt $cell in $path names a port twice"
+    }
+    return $ports
+}
+
+# ------------------------------------------------------------ functions
+proc char::verilog_peek {} {
+    variable verilog_tokens
+    variable verilog_position
+    return [lindex $verilog_tokens $verilog_position]
+}
+
+proc char::verilog_take {} {
+    variable verilog_position
+    set token [verilog_peek]
+    incr verilog_position
+    return $token
+}
+
+proc char::verilog_refuse {problem} {
+    variable verilog_context
+    error "char: $verilog_context: $problem"
+}
+
+# A token that cannot follow a complete operand
+proc char::verilog_stray {token} {
+    if {$token eq ""} {
+        verilog_refuse "the function ends early"
+    }
+    if {[regexp {^[A-Za-z0-9_]} $token] || $token in {( !}} {
+        verilog_refuse "operands side by side (an implied AND) are not supported; write &"
+    }
+    verilog_refuse "unexpected \"$token\""
+}
+
+proc char::verilog_or {} {
+    set left [verilog_and]
+    while {[verilog_peek] in {| +}} {
+        verilog_take
+        set left [list or $left [verilog_and]]
+    }
+    return $left
+}
+
+proc char::verilog_and {} {
+    set left [verilog_xor]
+    while {[verilog_peek] in {& *}} {
+        verilog_take
+        set left [list and $left [verilog_xor]]
+    }
+    return $left
+}
+
+proc char::verilog_xor {} {
+    set left [verilog_unary]
+    while {[verilog_peek] eq "^"} {
+        verilog_take
+        set left [list xor $left [verilog_unary]]
+    }
+    return $left
+}
+
+proc char::verilog_unary {} {
+    variable verilog_inputs
+    set token [verilog_take]
+    if {$token eq "!"} {
+        return [list not [verilog_unary]]
+    }
+    if {$token eq "("} {
+        set inner [verilog_or]
+        set close [verilog_take]
+        if {$close ne ")"} {
+            verilog_stray $close
+        }
+        return [list group $inner]
+    }
+    if {$token in {0 1}} {
+        return [list const $token]
+    }
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $token]} {
+        if {$token ni $verilog_inputs} {
+            verilog_refuse "$token is not an input of the cell"
+        }
+        return [list name $token]
+    }
+    if {$token eq ""} {
+        verilog_refuse "the function ends early"
+    }
+    verilog_refuse "unexpected \"$token\""
+}
+
+# Liberty binds ^ tighter than &, Verilog the other way round, so an XOR
+# under an AND gets brackets the Liberty did not need.
+proc char::verilog_emit {node} {
+    lassign $node kind first second
+    switch $kind {
+        name  {return $first}
+        const {return "1'b$first"}
+        group {return "([verilog_emit $first])"}
+        not   {return "~[verilog_emit $first]"}
+        or    {return "[verilog_emit $first]|[verilog_emit $second]"}
+        xor   {return "[verilog_emit $first]^[verilog_emit $second]"}
+        and {
+            set operands {}
+            foreach operand [list $first $second] {
+                set text [verilog_emit $operand]
+                if {[lindex $operand 0] eq "xor"} {
+                    set text "($text)"
+                }
+                lappend operands $text
+            }
+            return [join $operands &]
+        }
+    }
+}
+
+proc char::verilog_function {function inputs {context function}} {
+    variable verilog_tokens
+    variable verilog_position 0
+    variable verilog_inputs $inputs
+    variable verilog_context "$context \"$function\""
+
+    set verilog_tokens {}
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $function] {
+        if {[regexp {^[0-9]} $token] && $token ni {0 1}} {
+            verilog_refuse "constant $token is neither 0 nor 1"
+        }
+        if {![regexp {^[A-Za-z0-9_]} $token] && [string first $token "!&*|+^()"] < 0} {
+            verilog_refuse "unsupported character \"$token\""
+        }
+        lappend verilog_tokens $token
+    }
+    if {[llength $verilog_tokens] == 0} {
+        verilog_refuse "the function is empty"
+    }
+
+    set tree [verilog_or]
+    if {$verilog_position < [llength $verilog_tokens]} {
+        verilog_stray [verilog_peek]
+    }
+    return [verilog_emit $tree]
+}
+
+# ------------------------------------------------------------ delays
+# The FO4 point is the middle entry of both indices.
+proc char::verilog_middle {table what} {
+    set place {}
+    foreach index {index_1 index_2} {
+        set count [llength [dict get $table $index]]
+        if {$count % 2 == 0} {
+            error "char: $what has an $index of $count entries;\
+                the FO4 point needs an odd count"
+        }
+        lappend place [expr {$count / 2}]
+    }
+    return [lindex [dict get $table values] {*}$place]
+}
+
+# ------------------------------------------------------------ model
+proc char::verilog_model {library cell ports} {
+    variable verilog_power
+    set path [dict get $library path]
+    set unit [liberty_attribute $library time_unit]
+    if {$unit ne "1ns"} {
+        error "char: $path has time_unit $unit; the models' timescale is 1ns"
+    }
+    set data [liberty_cell $library $cell]
+    set pg_pins [dict keys [dict get $data pg_pins]]
+    set pins [dict get $data pins]
+
+    # ports against the Liberty
+    foreach name $pg_pins {
+        if {$name ni $verilog_power} {
+            error "char: $cell: pg_pin $name is not one of $verilog_power"
+        }
+    }
+    foreach port $ports {
+        if {$port in $verilog_power} {
+            if {$port ni $pg_pins} {
+                error "char: $cell: power port $port of the netlist is no pg_pin in $path"
+            }
+        } elseif {![dict exists $pins $port]} {
+            error "char: $cell: port $port of the netlist is no pin in $path"
+        }
+    }
+    foreach name [concat $pg_pins [dict keys $pins]] {
+        if {$name ni $ports} {
+            error "char: $cell: pin $name in $path is no port of the netlist"
+        }
+    }
+
+    # directions
+    set signals {}
+    set inputs {}
+    set outputs {}
+    set directions {}
+    foreach port $ports {
+        if {$port in $verilog_power} {
+            dict set directions $port inout
+            continue
+        }
+        lappend signals $port
+        if {![dict exists $pins $port direction]} {
+            error "char: $cell: pin $port has no direction"
+        }
+        set direction [dict get $pins $port direction]
+        if {$direction ni {input output inout}} {
+            error "char: $cell: pin $port has direction $direction;\
+                only input, output and inout are written"
+        }
+        dict set directions $port $direction
+        if {$direction eq "input"} {
+            lappend inputs $port
+        } elseif {$direction eq "output"} {
+            lappend outputs $port
+        }
+    }
+    set last [lindex $ports end]
+    if {$last in $verilog_power && [llength $signals] > 0} {
+        error "char: $cell: the netlist's port list ends in power pin $last after signal\
+            pins, so the model would not parse without USE_POWER_PINS"
+    }
+
+    # port list
+    set width 0
+    foreach direction [dict values $directions] {
+        set width [expr {max($width, [string length $direction])}]
+    }
+    set lines {}
+    set inside 0
+    set count [llength $ports]
+    foreach port $ports {
+        incr count -1
+        set power [expr {$port in $verilog_power}]
+        if {$power && !$inside} {
+            lappend lines "`ifdef USE_POWER_PINS"
+        } elseif {!$power && $inside} {
+            lappend lines "`endif"
+        }
+        set inside $power
+        set comma [expr {$count > 0 ? "," : ""}]
+        lappend lines [format "    %-*s %s%s" $width [dict get $directions $port] $port $comma]
+    }
+    if {$inside} {
+        lappend lines "`endif"
+    }
+    lappend lines ");"
+
+    # functions
+    foreach port $outputs {
+        if {![dict exists $pins $port function]} {
+            error "char: $cell: output $port has no function"
+        }
+        set function [dict get $pins $port function]
+        set expression [verilog_function $function $inputs "$cell: pin $port function"]
+        lappend lines "    assign $port = $expression;"
+    }
+
+    # delays
+    set paths {}
+    foreach port $outputs {
+        foreach arc [dict get $pins $port timing] {
+            if {![dict exists $arc related_pin]} {
+                error "char: $cell: a timing group of $port has no related_pin"
+            }
+            set related [dict get $arc related_pin]
+            set what "$cell: timing from $related to $port"
+            if {$related ni $inputs} {
+                error "$what: $related is not an input of the cell"
+            }
+            if {[dict exists $arc timing_type] && [dict get $arc timing_type] ne "combinational"} {
+                error "$what: timing_type [dict get $arc timing_type] is not supported"
+            }
+            set delays {}
+            foreach kind {cell_rise cell_fall} {
+                if {![dict exists $arc tables $kind]} {
+                    error "$what has no $kind table"
+                }
+                lappend delays [verilog_middle [dict get $arc tables $kind] "$what, $kind"]
+            }
+            lappend paths [format "        (%s => %s) = (%.3f, %.3f);" $related $port {*}$delays]
+        }
+    }
+    if {[llength $paths] > 0} {
+        set note "Delays are the typical Liberty's values at the FO4 point,\
+            the middle of each table."
+        lappend lines "" "    // $note" "    specify" {*}$paths "    endspecify"
+    }
+
+    set rule "// [string repeat = 70]"
+    set head [list $rule \
+        "// [format %-25s $cell.v] cell model, generated by char/verilog.tcl" \
+        $rule "" "`timescale 1ns / 1ps" "`celldefine" "module $cell ("]
+    set tail [list "endmodule" "`endcelldefine"]
+    return "[join [concat $head $lines $tail] \n]\n"
+}
+
+proc char::verilog_generate {liberty cell netlist} {
+    set library [read_liberty $liberty]
+    liberty_cell $library $cell
+    set ports [verilog_ports $netlist $cell]
+    return [verilog_model $library $cell $ports]
+}
+
+# ------------------------------------------------------------ command line
+proc char::verilog_main {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: tclsh char/verilog.tcl LIBERTY CELL NETLIST OUTPUT"
+    }
+    lassign $arguments liberty cell netlist output
+    set text [verilog_generate $liberty $cell $netlist]
+    file mkdir [file dirname $output]
+    set f [open $output.tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $output.tmp $output
+}
+
+# Only as a script, so that the tests can source the file
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {char::verilog_main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,23 @@
+/* ======================================================================
+ * truncated.lib             cut short inside pin A
+ * ======================================================================
+ */
+library ("kisma__case_broken") {
+    time_unit : "1ns";
+    lu_table_template ("delay_template") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("10, 20, 40");
+        index_2 ("1, 2, 4");
+    }
+
+    cell ("kisma__inv_1") {
+        area : 6.9;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+        }
+        pin ("A") {
+            direction : input;
