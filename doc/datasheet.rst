@@ -275,7 +275,235 @@ checked as C x VDD^2 of the load alone, 1.71 fJ, which is 86 % of the
 simulated figure; the rest is the cell's own drain capacitance, crowbar
 current and leakage.
 
-6 Build and Test Time
+6 Characterisation
+==================
+
+The Liberty views are written by ``char/char.tcl`` from the netlists that
+``signoff extract`` writes, on the kit's combined models and with the
+simulator options of ``[spice] options`` in ``signoff/kisma.toml``. Every
+cell runs in one ngspice session per corner, in a run folder of its own,
+with one operating point per input state and one transient per grid point,
+each started by ``alterparam`` and ``reset``.
+
+6.1 Grid and Windows
+--------------------
+
+A gate at ss_n40C_0v40 is about 200 times slower than at tt_025C_0v40, so
+no fixed grid serves all corners. Each corner therefore starts with an FO4
+calibration of ``kisma__inv_1``: a shaping inverter drives the measured
+inverter, and each drives four inverter inputs. A first pass of 2 ms sets
+the window of the second pass, from which the figures are taken. The input
+slew index is the FO4 transition times 1/8, 1/4, 1/2, 1, 2, 4 and 8, and the
+load index is the FO4 load (four inverter inputs) times the same factors,
+so the middle of every table is the FO4 point. The table gives the
+calibration of ``make lib`` at commit 474730a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Corner
+     - FO4 delay, rise / fall (ns)
+     - FO4 transition, rise / fall (ns)
+     - FO4 load (fF)
+     - Slew index (ns)
+   * - tt_025C_0v40
+     - 639 / 813
+     - 570 / 433
+     - 15.2
+     - 62.7 to 4010
+   * - ss_n40C_0v40
+     - 117900 / 165100
+     - 115500 / 68300
+     - 14.6
+     - 11500 to 735000
+   * - ff_125C_0v40
+     - 9.81 / 13.1
+     - 8.07 / 12.2
+     - 16.9
+     - 1.27 to 81.2
+
+Each input edge gets a window of the input ramp plus twenty FO4 delays,
+widened in proportion to the load above the FO4 load. An edge whose output
+does not end within 1 % of its rail, or never crosses VDD/2 or its
+transition thresholds, stops the characteriser with the cell, the pin, the
+grid point and the edge in the message. No table entry is ever filled in
+for such a run.
+
+6.2 Measurement
+---------------
+
+The thresholds and the input waveform are stated in each Liberty header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Quantity
+     - Definition
+   * - Delay
+     - 50 % of the input to 50 % of the output
+   * - Transition
+     - 20 % to 80 % of VDD, with ``slew_derate_from_library`` 1
+   * - Input waveform
+     - straight ramp from rail to rail, lasting the slew over 0.6
+   * - Pin capacitance
+     - charge from the input source over the edge, less the static pin
+       current, divided by VDD, at the FO4 point
+   * - Internal energy
+     - energy from VPWR over the edge, less the leakage of the state
+       before and after the input's midpoint, and less C x VDD^2 of the
+       load for a rising output
+   * - Leakage
+     - VPWR current times VDD, per input state, and their mean as
+       ``cell_leakage_power``
+
+Where a cell has more than one side state for an arc, the largest delay,
+transition and energy over those states is written, so no ``when`` is
+needed. Units are ns, fF, fJ and pW.
+
+The simulations use ``method=gear``. With trapezoidal integration the
+current of a source that drives a small capacitive node rings, and at tt
+the integrated input charge of the FO4 stage came out as 0.1 fC against
+1.5 fC with gear. Delays agreed to 0.1 % between the two methods.
+
+A leakage current below ngspice's ``abstol`` (1e-16 A) is not resolved.
+Such a state is written as abstol x VDD, 4e-5 pW, with a comment in the
+Liberty. This applies to ``kisma__tie_1``, whose devices have no voltage
+across them at rest, at every corner. The physical cells (tap and fill)
+have no device and carry area and ``pg_pin`` groups only, as the kit lists
+its decap cells.
+
+6.3 Figures
+-----------
+
+The table gives ``kisma__inv_1`` at the FO4 point of each corner, from the
+Liberty of ``make lib`` at commit 474730a. The energy is the internal
+energy of one rise and one fall together. The load's own C x VDD^2 of
+2.43 fJ per cycle at tt comes on top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12
+
+   * - Quantity
+     - tt_025C_0v40
+     - ss_n40C_0v40
+     - ff_125C_0v40
+   * - Input slew, load (ns, fF)
+     - 501, 15.2
+     - 91900, 14.6
+     - 10.1, 16.9
+   * - Rise delay (ns)
+     - 719
+     - 150800
+     - 9.04
+   * - Fall delay (ns)
+     - 595
+     - 98600
+     - 13.6
+   * - Rise transition (ns)
+     - 606
+     - 129300
+     - 6.84
+   * - Fall transition (ns)
+     - 352
+     - 46500
+     - 10.0
+   * - Input capacitance, A (fF)
+     - 3.80
+     - 3.64
+     - 4.25
+   * - Leakage, A low (pW)
+     - 0.289
+     - 0.000140
+     - 195
+   * - Leakage, A high (pW)
+     - 2.40
+     - 0.0000944
+     - 5120
+   * - Internal energy per cycle (fJ)
+     - 0.524
+     - 0.534
+     - 0.454
+
+``kisma__tie_1`` is listed at the abstol bound of 4e-5 pW at every corner.
+The inverter's leakage at ss_n40C_0v40 is only one to two abstol steps, so
+its figures there carry the gmin error stated in section 6.4.
+
+6.4 Second Measurements
+-----------------------
+
+``signoff`` re-simulates the delays, transitions, pin capacitance, energy
+and leakage under ``arcs``. Two figures are also measured here by decks
+written apart from the characteriser, in ``tests/cases/char_check`` and run
+by ``tests/test_char_check.py``, each tight enough to catch a factor of 2
+or a swapped rise and fall (the rise and fall delays differ by 21 % at this
+point).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 12 10
+
+   * - Figure at tt, FO4 point
+     - Liberty
+     - Second deck
+     - Difference
+     - Limit
+   * - Rise delay
+     - 719.3 ns
+     - 719.8 ns
+     - -0.07 %
+     - 2 %
+   * - Fall delay
+     - 594.6 ns
+     - 595.4 ns
+     - -0.14 %
+     - 2 %
+   * - Rise capacitance of A, from a constant 0.3 nA current and the
+       time to reach VDD
+     - 3.803 fF
+     - 3.800 fF
+     - +0.08 %
+     - 3 %
+
+Finding R4 of the design review is checked at ss_n40C_0v40 by repeating
+operating points of the inverter at gmin 1e-18. The output at an input of
+VDD/2 moved by 0.010 mV, against a resolution of 0.1 mV. The leakage moved
+by 2.98e-5 pW (A low) and 1.73e-5 pW (A high), both under the leakage
+resolution of abstol x VDD (4e-5 pW), but those are about 20 % of the
+figures. The ss leakage of the Liberty is therefore good to about 20 %, and
+a cell with more reverse-biased drains at rest could pass that resolution.
+
+6.5 Run Time
+------------
+
+Each corner is a chain of two sessions, the calibration and then the
+cells, which run side by side. The times below are wall times of ``make
+build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
+474730a, on eight cores and under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Run
+     - 8 cores (s)
+     - 2 cores (s)
+   * - tt_025C_0v40
+     - 27.0
+     - 28.3
+   * - ss_n40C_0v40
+     - 28.6
+     - 30.2
+   * - ff_125C_0v40
+     - 28.0
+     - 25.6
+   * - ``make lib verilog``, three corners
+     - 30.4
+     - 62.4
+
+7 Build and Test Time
 =====================
 
 The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven

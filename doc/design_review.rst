@@ -51,9 +51,13 @@ it is built.
        6 ns vector step of ``signoff`` fails ``logic``.
      - Index grids and stop times from a delay measured per corner, a
        settle check that fails, and a ``step_ns`` above the slow delay.
-     - ``signoff`` ``logic`` at ss (this part: ``step_ns`` is set for
-       ``kisma__inv_1`` until its Liberty exists). Characteriser tests and
-       ``arcs`` come with the characteriser part.
+     - The characteriser calibrates an FO4 stage per corner (200 times
+       slower at ss than at tt) and fails an edge that does not settle
+       within 1 % of its rail. ``tests/char.test`` holds the settle limit on
+       both sides and a run that never crosses VDD/2; ``signoff`` ``arcs``
+       re-simulates every corner's tables and ``logic`` runs with the
+       Liberty step at tt, ss and ff and ``step_ns`` at sf and fs
+       (datasheet, section 6.1).
    * - R4
      - high
      - The default gmin of 1e-12 S adds a current as large as a device's
@@ -61,9 +65,12 @@ it is built.
        halves the SNM of a NAND3 pair.
      - ``gmin=1e-16 abstol=1e-16`` once in ``[spice] options`` of
        ``signoff/kisma.toml``, read from there by every deck writer.
-     - The option is in ``signoff/kisma.toml`` (this part) and the sizing
-       decks of ``study/sizing`` use it. The repeat at gmin 1e-18 comes
-       with the characteriser part (``tools:gmin_check`` is pending).
+     - The option is in ``signoff/kisma.toml``, and the characteriser
+       reads it from there. ``tests/test_char_check.py`` repeats inverter
+       operating points at ss_n40C_0v40 at gmin 1e-18: the output at VDD/2
+       moves 0.010 mV (resolution 0.1 mV) and the leakage under abstol x
+       VDD (datasheet, section 6.4). The sizing decks of ``study/sizing``
+       still write the option themselves.
    * - R5
      - high
      - A clock-pin limit of 1.0 fF is below any static CMOS input.
@@ -84,7 +91,10 @@ it is built.
      - Targets that wrote the committed views made ``rebuilt`` compare a
        file with itself.
      - Views are built under ``build/`` and copied by ``make views``.
-     - ``signoff`` ``rebuilt`` on the LEF files (this part).
+     - ``signoff`` ``rebuilt`` on the LEF, Liberty and Verilog files.
+       ``make test`` builds the views under ``build/`` and no longer runs
+       ``make views``, which had copied each built LEF over its committed
+       twin before ``rebuilt`` compared them.
    * - R8
      - medium
      - Pairing a whole Schmitt curve with the other cell counts hysteresis
@@ -105,8 +115,9 @@ it is built.
        loads the models hundreds of times.
      - One deck per corner for all pairs, one ngspice session per cell and
        corner, and a measured two-core time.
-     - CI log times; ``taskset -c 0,1 make test`` (this part, measured
-       times in the datasheet, section 6).
+     - One ngspice session per cell and corner, side by side under
+       ``make -j``. CI log times and ``taskset -c 0,1`` runs, in the
+       datasheet, sections 6.5 and 7.
    * - R11
      - low
      - A down-sweep ends slightly below 0 V and a 0.7 mV step ends short of
@@ -156,3 +167,57 @@ the design as it stands, with the shortest run that shows it.
      - Held for the plan; the buffers and the block are not built yet.
      - ``cells:kisma__buf_2``, ``cells:kisma__buf_4`` and
        ``tools:block_timing`` in ``signoff/pending``.
+
+3 Findings of the Third Review
+==============================
+
+The third review read the changes made for S1 to S4. Its findings and
+their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - Design repair ran before any buffer existed and stops with
+       RSZ-0022, and the buffers that clock tree synthesis inserts were
+       never legalised.
+     - Repair moves to the clock tree step, after the buffers exist, with
+       detailed placement after it.
+     - The block flow and ``signoff`` ``routed``, with the test block
+       (``kisma:routed`` and ``tools:block_timing`` are pending).
+   * - T2
+     - high
+     - sf and fs have no Liberty, so ``signoff`` would step the logic
+       vectors at 6 ns.
+     - ``step_ns`` above the slowest delay at those corners.
+     - ``[library] step_ns`` of 200 us in ``signoff/kisma.toml``, against
+       an inverter FO4 delay of at most 2.5 us at fs; ``signoff`` ``logic``
+       passes at sf and fs. The flop and the macro set their own with
+       those cells (pending).
+   * - T3
+     - high
+     - No release could be cut while comparison rows stood for cells that
+       have no kit cell of their function.
+     - Comparison rows only where the kit cell has the same function and
+       drive.
+     - ``compare`` rows in ``signoff/pending``.
+   * - T4
+     - medium
+     - The kit's dfrtp_1 was given as 25 sites, where its LEF gives 20
+       sites and 25.0 um2.
+     - The flop must fit in 9 double-height sites.
+     - ``compare``, with the flop (pending).
+   * - T5
+     - medium
+     - The budget summed past 60 minutes on two cores.
+     - One-dimensional macro tables, seeded bisections and measured
+       two-core times.
+     - Two-core times in each closing note and in the datasheet,
+       section 7.

@@ -6,8 +6,8 @@ KISMA is a standard-cell library for SKY130 that runs well below 1.8 V, with 0.4
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # every view: layout, GDS and LEF of each cell
-    make test     # tcltest and pytest suites, then signoff run signoff/kisma.toml
+    make          # every view: layout, GDS, LEF, Liberty and Verilog of each cell
+    make test     # builds the views, runs the tcltest and pytest suites, then signoff run signoff/kisma.toml
 
 `make test` ends with the verdict of `signoff`, the sign-off command that the project needs on the machine. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints on every run.
 
@@ -17,7 +17,8 @@ The tools below are expected on the PATH. `.ci/run` installs the Debian and PyPI
 |------------|--------------------------------------------------|
 | `signoff`  | sign-off: DRC, abutment, LVS, extraction, LEF, logic, Liberty, specification |
 | `magic`    | layout generation, GDS and LEF                   |
-| `netgen`, `ngspice`, `klayout` | called by `signoff`          |
+| `ngspice`  | characterisation, and called by `signoff`        |
+| `netgen`, `klayout` | called by `signoff`                     |
 | `tclsh`    | tcltest suites                                   |
 | `$PYTHON_EXE` | pytest suites and KLayout scripts             |
 
@@ -29,12 +30,14 @@ The build reads the sky130A PDK from `PDK_ROOT`, and the Python scripts run unde
 |-------------------|------------------------------------------------------------|
 | `layout/`         | Magic Tcl template: rule values, rails, wells, devices, contacts, pins |
 | `cells/CELL/`     | `CELL.tcl` generator, `CELL.spice` schematic, `CELL.v` model, `CELL.lef` |
+| `char/`           | characteriser (Liberty) and Verilog model generator        |
+| `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
 | `study/`          | sizing and comparison benches                              |
 | `tests/`          | tcltest and pytest suites, with their inputs in `cases/`   |
 | `doc/`            | `datasheet.rst`, `design_review.rst`                       |
 
-Everything under `build/` is generated. `make views` copies the LEF files from `build/lef/` to `cells/`, and `signoff` compares the committed copies with the rebuilt ones.
+Everything under `build/` is generated. `make views` copies the LEF, Liberty and Verilog files from `build/` to `cells/` and `lib/`, and `signoff` compares the committed copies with the rebuilt ones. `make test` never copies, so a committed view that is out of date fails `rebuilt`. The Liberty, the Verilog models and the LEF files are generated (`char/char.tcl`, `char/verilog.tcl` and Magic) and are never edited.
 
 ## 3 Make Targets
 
@@ -42,6 +45,8 @@ Everything under `build/` is generated. `make views` copies the LEF files from `
 |-----------|-------------------------------------------------------|
 | `layout`  | `build/gds/CELL.gds` and `build/lef/CELL.lef`, one Magic session per cell |
 | `lef`     | the same Magic runs as `layout`                       |
-| `views`   | committed LEF in `cells/CELL/`                        |
 | `extract` | `build/extracted/CELL.spice` from `signoff extract`   |
-| `test`    | unit tests, then `signoff run signoff/kisma.toml`     |
+| `lib`     | `build/lib/kisma__CORNER.lib` at tt_025C_0v40, ss_n40C_0v40 and ff_125C_0v40 |
+| `verilog` | `build/verilog/CELL.v`, with delays from the typical Liberty |
+| `views`   | committed LEF, Liberty and Verilog                    |
+| `test`    | the built views, unit tests, then `signoff run signoff/kisma.toml` |
