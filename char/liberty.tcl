@@ -189,6 +189,32 @@ proc char::merge_sides {arcs input output} {
     return [list $sense $merged]
 }
 
+# ------------------------------------------------------------ load limit
+# The largest load at which the output transition, at every input slew,
+# stays within the slew index, interpolated between the grid's loads. A
+# larger load would send the next cell off its own tables.
+proc char::max_load {table slews loads} {
+    set limit [lindex $slews end]
+    set previous_load ""
+    set previous_worst ""
+    foreach load $loads {
+        set worst 0.0
+        foreach slew $slews {
+            set worst [expr {max($worst, [dict get $table $slew $load])}]
+        }
+        if {$worst > $limit} {
+            if {$previous_load eq ""} {
+                error "char: the output transition at the smallest load, [num $worst] s, is past the slew index"
+            }
+            return [round3 [expr {$previous_load + ($load - $previous_load) \
+                                      * ($limit - $previous_worst) / ($worst - $previous_worst)}]]
+        }
+        set previous_load $load
+        set previous_worst $worst
+    }
+    return $load
+}
+
 # ------------------------------------------------------------ cell
 proc char::lib_cell {figures area} {
     set cell [dict get $figures cell]
@@ -264,6 +290,7 @@ proc char::lib_output {port function arcs slews loads} {
     set timing ""
     set power ""
     set has_arcs 0
+    set max_load [lindex $loads end]
     foreach input [function_inputs $function] {
         set merged [merge_sides $arcs $input $port]
         if {$merged eq ""} {
@@ -271,6 +298,10 @@ proc char::lib_output {port function arcs slews loads} {
         }
         set has_arcs 1
         lassign $merged sense tables
+        foreach direction {rise fall} {
+            set load [max_load [dict get $tables $direction transition] $slews $loads]
+            set max_load [expr {min($max_load, $load)}]
+        }
         append timing "        timing () {
             related_pin : \"$input\";
             timing_sense : $sense;
@@ -287,7 +318,7 @@ proc char::lib_output {port function arcs slews loads} {
         append power "        }\n"
     }
     if {$has_arcs} {
-        append text "            max_capacitance : [lib_number [lindex $loads end]];\n"
+        append text "            max_capacitance : [lib_number $max_load];\n"
         append text "            max_transition : [lib_number [expr {[lindex $slews end] * 1e9}]];\n"
     }
     # indent the nested groups one level

@@ -305,6 +305,37 @@ test liberty-2.2 {macro without a size} -body {
     char::lef_area [case lef_two_sizes.lef] kisma__tie_1
 } -returnCodes error -match glob -result {*has no SIZE for kisma__tie_1}
 
+# ------------------------------------------------------------ load limit
+proc transition_table {values} {
+    set table {}
+    foreach slew {1e-07 4e-07} row $values {
+        foreach load {2 4 8} value $row {
+            dict set table $slew $load $value
+        }
+    }
+    return $table
+}
+
+test maxload-1.1 {every load within the slew index} -body {
+    char::max_load [transition_table {{1e-07 2e-07 3e-07} {1e-07 2e-07 4e-07}}] {1e-07 4e-07} {2 4 8}
+} -result 8
+
+test maxload-1.2 {just past the slew index at the last load} -body {
+    char::max_load [transition_table {{1e-07 2e-07 3e-07} {1e-07 2e-07 4.01e-07}}] {1e-07 4e-07} {2 4 8}
+} -result 7.98
+
+test maxload-1.3 {the worse slew decides, worse row first} -body {
+    char::max_load [transition_table {{1e-07 3e-07 5e-07} {1e-07 2e-07 3e-07}}] {1e-07 4e-07} {2 4 8}
+} -result 6
+
+test maxload-1.4 {the worse slew decides, worse row second} -body {
+    char::max_load [transition_table {{1e-07 2e-07 3e-07} {1e-07 3e-07 5e-07}}] {1e-07 4e-07} {2 4 8}
+} -result 6
+
+test maxload-1.5 {past the slew index at the smallest load} -body {
+    char::max_load [transition_table {{5e-07 6e-07 7e-07} {5e-07 6e-07 7e-07}}] {1e-07 4e-07} {2 4 8}
+} -returnCodes error -match glob -result {*at the smallest load*}
+
 # ------------------------------------------------------------ command line
 test command-1.1 {unknown corner exits 1 with the message} -body {
     set status [catch {
