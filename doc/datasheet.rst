@@ -362,6 +362,14 @@ Where a cell has more than one side state for an arc, the largest delay,
 transition and energy over those states is written, so no ``when`` is
 needed. Units are ns, fF, fJ and pW.
 
+An output's ``max_transition`` is the largest slew index, and its
+``max_capacitance`` is the largest load at which the output transition
+stays within that index at every input slew, interpolated between the
+grid's loads. A larger load would send the next cell off its own tables.
+For ``kisma__inv_1`` the limit is 114 fF at tt_025C_0v40, 95.7 fF at
+ss_n40C_0v40 and 135 fF (the whole grid) at ff_125C_0v40, from ``make
+lib`` at commit 0e914f4.
+
 The simulations use ``method=gear``. With trapezoidal integration the
 current of a source that drives a small capacitive node rings, and at tt
 the integrated input charge of the FO4 stage came out as 0.1 fC against
@@ -507,9 +515,11 @@ build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
 =====================
 
 The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven
-cells, runs the tcltest and pytest suites and the tap spacing check, and
-ends with ``signoff run signoff/kisma.toml``. It was timed at commit
-f4d10d2 on the 8-core machine and again restricted to two cores.
+cells, extracts them, characterises them at three corners, writes their
+Verilog models, runs the tcltest and pytest suites and the tap spacing
+check, and ends with ``signoff run signoff/kisma.toml``. ``make`` runs one
+job per core. It was timed at commit 9d8c0cd on the 8-core machine and
+again restricted to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -519,11 +529,11 @@ f4d10d2 on the 8-core machine and again restricted to two cores.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 13
-     - 16
+     - 84
+     - 135
    * - ``bash .ci/run``, wall time
-     - 14
-     - 17
+     - 85
+     - 136
 
 The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
 sweep of section 4 is not part of CI. It holds 1,375 inverters per corner
