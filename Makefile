@@ -101,7 +101,7 @@ lib: $(LIBS)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 # Ports in the schematic's order, function and delays from the typical Liberty
-build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl
+build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl char/netlist.tcl
 	tclsh char/verilog.tcl build/lib/kisma__$(TYPICAL).lib $* cells/$*/$*.spice $@
 
 verilog: $(VERILOG)

@@ -57,6 +57,18 @@ proc char::states {inputs} {
     return $all
 }
 
+# The same state with its pins in the given order, as the leakage keys are
+proc char::state_key {inputs state} {
+    set key {}
+    foreach input $inputs {
+        if {![dict exists $state $input]} {
+            error "char: state '$state' sets no level on $input"
+        }
+        lappend key $input [dict get $state $input]
+    }
+    return $key
+}
+
 # ------------------------------------------------------------ arcs
 # For one output and one input, the side states in which the output
 # follows that input, and the sense. Returns {sense {side ...}}.

@@ -116,8 +116,8 @@ proc char::characterise {config corner netlist cell outputs grid folder} {
         foreach point [dict get $arc points] {
             dict with point {}
             set where "$cell $input to $output at slew [num $slew] s, load $load fF"
-            set state_low  [concat $side [list $input 0]]
-            set state_high [concat $side [list $input 1]]
+            set state_low  [state_key [dict get $plan inputs] [concat $side [list $input 0]]]
+            set state_high [state_key [dict get $plan inputs] [concat $side [list $input 1]]]
             foreach edge {1 2} out_dir [list $out1 $out2] \
                 before [list $state_low $state_high] after [list $state_high $state_low] \
                 from [list $t0 $t1] to [list $t1 $stop] {

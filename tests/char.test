@@ -222,6 +222,14 @@ test function-1.6 {constant output has no arc} -body {
     char::arc "1" A {}
 } -result {}
 
+test function-1.8 {a side state and its input in port order} -body {
+    char::state_key {A B C} {A 1 C 0 B 1}
+} -result {A 1 B 1 C 0}
+
+test function-1.9 {a state missing an input} -body {
+    char::state_key {A B} {A 1}
+} -returnCodes error -match glob -result {*sets no level on B}
+
 test function-1.7 {when string of a state} -body {
     char::when {A 0 B 1}
 } -result {!A&B}
@@ -373,3 +381,28 @@ test simulate-1.1 {output that never crosses its threshold} -setup {
 } -cleanup {
     removeDirectory heavy_run
 } -returnCodes error -match glob -result {*Y never crosses VDD/2 after the input's edge 1*}
+
+# Two inputs on a two-point grid: each arc's side state holds the other
+# input high, and the states before and after each edge find their leakage.
+test simulate-1.2 {NAND2 arcs, side states and leakage states} -setup {
+    set folder [makeDirectory nand2_run]
+} -body {
+    in_root {
+        set config [char::load_config signoff/kisma.toml]
+        set corner [char::corner $config tt_025C_0v40]
+        set grid {slews {5e-07 4e-06} loads {15.2} fo4_delay 8e-07 fo4_load 15.2}
+        set figures [char::characterise $config $corner [case nand2.spice] test_nand2 \
+                         {Y "!(A&B)"} $grid $folder]
+    }
+    set result [list [lsort [dict keys [dict get $figures leakage]]]]
+    foreach arc [dict get $figures arcs] {
+        set rise [dict get $arc tables rise delay 5e-07 15.2]
+        set fall [dict get $arc tables fall delay 5e-07 15.2]
+        lappend result [dict get $arc input] [dict get $arc side] [dict get $arc sense] \
+            [expr {$rise > 1e-08 && $rise < 1e-05}] [expr {$fall > 1e-08 && $fall < 1e-05}]
+    }
+    set text [char::lib_cell $figures 10.0]
+    lappend result [regexp -all {timing \(\)} $text] [regexp -all {when : } $text]
+} -cleanup {
+    removeDirectory nand2_run
+} -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} A {B 1} negative_unate 1 1 B {A 1} negative_unate 1 1 2 4}
