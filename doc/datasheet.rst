@@ -518,7 +518,7 @@ The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven
 cells, extracts them, characterises them at three corners, writes their
 Verilog models, runs the tcltest and pytest suites and the tap spacing
 check, and ends with ``signoff run signoff/kisma.toml``. ``make`` runs one
-job per core. It was timed at commit 9d8c0cd on the 8-core machine and
+job per core. It was timed at commit e676f01 on the 8-core machine and
 again restricted to two cores.
 
 .. list-table::
@@ -529,11 +529,11 @@ again restricted to two cores.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 84
-     - 135
+     - 97
+     - 148
    * - ``bash .ci/run``, wall time
-     - 85
-     - 136
+     - 99
+     - 150
 
 The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
 sweep of section 4 is not part of CI. It holds 1,375 inverters per corner
