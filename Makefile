@@ -28,9 +28,9 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract lib verilog test unit tapspace clean
+.PHONY: all layout lef views extract lib verilog block test unit tapspace clean
 
-all: views
+all: views block
 
 # ------------------------------------------------------------ layout and LEF
 # One Magic session writes a cell's GDS and LEF together. A generator that
@@ -106,9 +106,38 @@ build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/veri
 
 verilog: $(VERILOG)
 
+# ------------------------------------------------------------ test block
+# OpenROAD places and routes the block on the LEF and GDS built in this
+# run, and KLayout streams it with each cell's own GDS.
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set; it must name the OpenROAD-flow-scripts flow folder)
+endif
+PLATFORM_DIR := $(FLOW_HOME)/platforms/sky130hd
+KLAYOUT_MAP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
+BLOCK_SRC    := block/flow.tcl block/rails.tcl
+
+build/block/kisma_block.v: block/netlist.tcl
+	@mkdir -p build/block
+	tclsh block/netlist.tcl $@
+
+build/block/final.odb build/block/final.def &: build/block/kisma_block.v $(BUILT_LEF) $(BLOCK_SRC)
+	@mkdir -p build/log build/block
+	@rm -f build/block/final.odb build/block/final.def
+	BLOCK_NETLIST=$< BLOCK_LEF="$(BUILT_LEF)" BLOCK_OUT=build/block PLATFORM_DIR=$(PLATFORM_DIR) \
+	    openroad -exit -no_init -threads 1 block/flow.tcl >build/log/block.log 2>&1 \
+	    || { tail -5 build/log/block.log; exit 1; }
+	@test -s build/block/final.odb && test -s build/block/final.def
+
+build/block/final.gds: build/block/final.def $(GDS) block/stream.py
+	$(PYTHON) block/stream.py --def $< --map $(KLAYOUT_MAP) \
+	    --lef $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef $(BUILT_LEF) --gds $(GDS) --out $@
+
+block: build/block/final.gds
+	@cat build/block/report.txt
+
 # ------------------------------------------------------------ tests
 # Both suites run, so both counts reach the CI summary
-unit: layout lib verilog
+unit: layout lib verilog block
 	tclsh tests/run.tcl; tcl=$$?; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests; py=$$?; \
 	test $$tcl -eq 0 -a $$py -eq 0
@@ -122,7 +151,7 @@ tapspace: layout
 
 # The committed views are left as they are, so that rebuilt compares them
 # with what this run built
-test: layout lib verilog unit tapspace
+test: layout lib verilog block unit tapspace
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

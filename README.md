@@ -6,7 +6,7 @@ KISMA is a standard-cell library for SKY130 that runs well below 1.8 V, with 0.4
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # every view: layout, GDS, LEF, Liberty and Verilog of each cell
+    make          # every view (layout, GDS, LEF, Liberty and Verilog of each cell) and the test block
     make test     # builds the views, runs the tcltest and pytest suites, then signoff run signoff/kisma.toml
 
 `make test` ends with the verdict of `signoff`, the sign-off command that the project needs on the machine. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints on every run.
@@ -19,10 +19,11 @@ The tools below are expected on the PATH. `.ci/run` installs the Debian and PyPI
 | `magic`    | layout generation, GDS and LEF                   |
 | `ngspice`  | characterisation, and called by `signoff`        |
 | `netgen`, `klayout` | called by `signoff`                     |
+| `openroad` | placement and routing of the test block          |
 | `tclsh`    | tcltest suites                                   |
 | `$PYTHON_EXE` | pytest suites and KLayout scripts             |
 
-The build reads the sky130A PDK from `PDK_ROOT`, and the Python scripts run under `PYTHON_EXE`, which must have the `klayout` module. Both variables must be set.
+The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenROAD-flow-scripts (its technology LEF, tracks and wire parasitics) from `FLOW_HOME/platforms/sky130hd`, and runs the Python scripts under `PYTHON_EXE`, which must have the `klayout` module. All three variables must be set.
 
 ## 2 Source Tree
 
@@ -31,6 +32,7 @@ The build reads the sky130A PDK from `PDK_ROOT`, and the Python scripts run unde
 | `layout/`         | Magic Tcl template: rule values, rails, wells, devices, contacts, pins |
 | `cells/CELL/`     | `CELL.tcl` generator, `CELL.spice` schematic, `CELL.v` model, `CELL.lef` |
 | `char/`           | characteriser (Liberty) and Verilog model generator        |
+| `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
 | `study/`          | sizing and comparison benches                              |
@@ -49,4 +51,5 @@ Everything under `build/` is generated. `make views` copies the LEF, Liberty and
 | `lib`     | `build/lib/kisma__CORNER.lib` at tt_025C_0v40, ss_n40C_0v40 and ff_125C_0v40 |
 | `verilog` | `build/verilog/CELL.v`, with delays from the typical Liberty |
 | `views`   | committed LEF, Liberty and Verilog                    |
-| `test`    | the built views, unit tests, then `signoff run signoff/kisma.toml` |
+| `block`   | `build/block/final.odb`, `final.def` and `final.gds`, the routed test block |
+| `test`    | the built views and test block, unit tests, then `signoff run signoff/kisma.toml` |
