@@ -11,6 +11,9 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 export PDK_ROOT
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set; it must name the OpenROAD-flow-scripts flow folder)
+endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  ?= signoff
@@ -109,9 +112,6 @@ verilog: $(VERILOG)
 # ------------------------------------------------------------ test block
 # OpenROAD places and routes the block on the LEF and GDS built in this
 # run, and KLayout streams it with each cell's own GDS.
-ifndef FLOW_HOME
-$(error FLOW_HOME is not set; it must name the OpenROAD-flow-scripts flow folder)
-endif
 PLATFORM_DIR := $(FLOW_HOME)/platforms/sky130hd
 KLAYOUT_MAP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map
 BLOCK_SRC    := block/flow.tcl block/rails.tcl
@@ -122,7 +122,7 @@ build/block/kisma_block.v: block/netlist.tcl
 
 build/block/final.odb build/block/final.def &: build/block/kisma_block.v $(BUILT_LEF) $(BLOCK_SRC)
 	@mkdir -p build/log build/block
-	@rm -f build/block/final.odb build/block/final.def
+	@rm -f build/block/final.* build/block/report.txt build/block/wire_length.txt
 	BLOCK_NETLIST=$< BLOCK_LEF="$(BUILT_LEF)" BLOCK_OUT=build/block PLATFORM_DIR=$(PLATFORM_DIR) \
 	    openroad -exit -no_init -threads 1 block/flow.tcl >build/log/block.log 2>&1 \
 	    || { tail -5 build/log/block.log; exit 1; }

@@ -54,6 +54,8 @@ def cell_layouts(gds_files, masters):
         layout.read(path)
         layouts.append(layout)
         for cell in layout.each_cell():
+            if cell.name in masters and cell.name in source:
+                raise StreamError(f"{cell.name} is in both {source[cell.name]} and {path}")
             source.setdefault(cell.name, path)
     missing = [master for master in masters if master not in source]
     if missing:

@@ -511,15 +511,115 @@ build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
      - 30.4
      - 62.4
 
-7 Build and Test Time
+7 Test Block
+============
+
+The test block places and routes every row cell in one design, so that the
+cells are shown to abut, tap and route as a user's block would use them.
+Until the logic cells exist, its netlist is written by
+``block/netlist.tcl``: six chains of twelve ``kisma__inv_1`` from
+``in[i]`` to ``out[i]``, and one ``kisma__tie_1`` whose HI and LO each
+drive one more inverter. ``make block`` runs ``block/flow.tcl`` in
+OpenROAD on the LEF and GDS built in the same run and streams the routed
+DEF to ``build/block/final.gds`` with ``block/stream.py``, which takes
+every cell from its own GDS. ``signoff`` judges the result under
+``routed`` with Magic's full rules, including the latch-up rules, the
+kit's KLayout deck and LVS of the streamed block.
+
+7.1 Flow
+--------
+
+The core is 120 sites wide, two in-row tap pitches, and six ``kisma_dh``
+rows high. ``initialize_floorplan -site unithd -additional_sites
+kisma_dh`` makes both kinds of row. ``pdngen`` reads a ``kisma_dh`` row as
+a single-height row and puts VPWR on every second double-height boundary,
+which is a VGND edge of every cell, while ``detailed_route`` reports no
+violation for it. The flow therefore records and removes the ``kisma_dh``
+rows, builds the met1 follow-pin rails (0.48 um) and the met4 and met5
+straps on the ``unithd`` rows alone, removes the ``unithd`` rows and
+recreates the recorded ``kisma_dh`` rows with ``odb::dbRow_create``. Taps
+follow with ``tapcell -distance 14`` and ``kisma__tap_1`` as the endcap
+(section 3), then global and detailed placement, the four fill cells, and
+routing on met1 to met5 with the platform's ``setRC.tcl``. No repair or
+clock tree step runs, because the library has no buffer yet.
+
+After the filler, the flow reads the met1 rail net at the bottom, middle
+and top edge of every placed cell from the database and stops, naming the
+cell, at the first that is not VGND, VPWR, VGND. A rail that spans only
+part of the cell's width does not count. ``tests/test_block.py`` runs the
+check on drawn databases (a wrong net at each edge, a rail one database
+unit short, two nets on one edge, no met1 rails and an unplaced cell) and
+on the flow with a test patch that leaves the ``kisma_dh`` rows in place
+during ``pdngen``, which it stops at the first inverter.
+
+7.2 Results
+-----------
+
+The table gives the figures of ``make block`` at commit 46a1e6a. Cell
+area counts every cell except the fill cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Figure
+     - Value
+   * - Die
+     - 64.40 x 43.52 um
+   * - Core
+     - 55.20 x 32.64 um
+   * - Utilisation
+     - 34.6 %
+   * - Signal wire length, 82 nets
+     - 389.7 um
+   * - Detailed route violations
+     - 0
+   * - Cells with rails VGND, VPWR, VGND
+     - 212 of 212
+   * - OpenROAD time
+     - 3.4 s
+   * - ``make block``, wall time
+     - 4.0 s
+
+The block holds the cells below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15
+
+   * - Cell
+     - Count
+   * - ``kisma__inv_1``
+     - 74
+   * - ``kisma__tie_1``
+     - 1
+   * - ``kisma__tap_1``
+     - 24
+   * - ``kisma__fill_8``
+     - 41
+   * - ``kisma__fill_4``
+     - 15
+   * - ``kisma__fill_2``
+     - 26
+   * - ``kisma__fill_1``
+     - 31
+
+The wire length is the sum of ``report_wire_length`` over the signal nets.
+``tests/test_block.py`` checks it against the routed segments of the DEF
+(within 1 %), the cell counts against the DEF's components, and the
+utilisation against the LEF sizes. In the full run of ``make test`` at the
+same commit, ``signoff`` ``routed`` passed in 11 s with no DRC violation in
+either deck and 224 devices matched in LVS.
+
+8 Build and Test Time
 =====================
 
 The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven
 cells, extracts them, characterises them at three corners, writes their
-Verilog models, runs the tcltest and pytest suites and the tap spacing
-check, and ends with ``signoff run signoff/kisma.toml``. ``make`` runs one
-job per core. It was timed at commit e676f01 on the 8-core machine and
-again restricted to two cores.
+Verilog models, places and routes the test block, runs the tcltest and
+pytest suites and the tap spacing check, and ends with ``signoff run
+signoff/kisma.toml``. ``make`` runs one job per core. It was timed at
+commit 46a1e6a on the 8-core machine and again restricted to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -530,10 +630,10 @@ again restricted to two cores.
      - 2 cores (s)
    * - ``make test`` inside CI
      - 97
-     - 148
+     - 152
    * - ``bash .ci/run``, wall time
-     - 99
-     - 150
+     - 98
+     - 154
 
 The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
 sweep of section 4 is not part of CI. It holds 1,375 inverters per corner

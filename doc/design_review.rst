@@ -29,11 +29,17 @@ it is built.
      - In a block floorplanned on ``unithd`` with ``kisma_dh`` as an
        additional site, met1 follow-pins built on the double-height rows
        put VPWR on the cells' ground edges and short the supplies, and the
-       filler stops with DPL-0002 on the empty ``unithd`` rows.
-     - The rails are built while the ``unithd`` rows exist, and those rows
-       are removed before taps, placement and filler.
-     - ``signoff`` ``routed`` (DRC and LVS of the routed block). Comes with
-       the test block part; ``kisma:routed`` is pending.
+       filler stops with DPL-0002 on the empty ``unithd`` rows. With both
+       kinds of row present, ``pdngen`` still reads the ``kisma_dh`` rows,
+       and ``detailed_route`` reports no violation.
+     - The ``kisma_dh`` rows are recorded and removed, the rails are built
+       on the ``unithd`` rows alone, the ``unithd`` rows are removed and
+       the ``kisma_dh`` rows recreated before taps, placement and filler.
+       The flow checks the rail net at every placed cell's edges.
+     - ``block/flow.tcl`` and its rail check; ``tests/test_block.py`` runs
+       the check on drawn databases and on the flow with the rows left in
+       place during ``pdngen``, which it stops. ``signoff`` ``routed``
+       passes DRC and LVS of the streamed block (datasheet, section 7).
    * - R2
      - high
      - ``tapcell -distance 14`` staggers alternate rows, which leaves the
@@ -41,9 +47,9 @@ it is built.
        near the core edge.
      - ``-distance 14`` is half the in-row pitch, and
        ``-endcap_master kisma__tap_1`` taps both ends of every row.
-     - ``layout/tapspace.py`` and ``tests/test_tapspace.py`` (this part,
-       derivation in the datasheet, section 3); ``signoff`` ``routed`` with
-       Magic's full rules comes with the test block part.
+     - ``layout/tapspace.py`` and ``tests/test_tapspace.py`` (derivation
+       in the datasheet, section 3); ``signoff`` ``routed`` passes Magic's
+       full rules, latch-up rules included, on the test block.
    * - R3
      - high
      - At ss_n40C_0v40 a gate is about 230 times slower than at tt. A window
@@ -190,8 +196,9 @@ their coverage are listed below.
        never legalised.
      - Repair moves to the clock tree step, after the buffers exist, with
        detailed placement after it.
-     - The block flow and ``signoff`` ``routed``, with the test block
-       (``kisma:routed`` and ``tools:block_timing`` are pending).
+     - ``block/flow.tcl`` runs no repair command, and ``signoff``
+       ``routed`` passes. Repair and clock tree synthesis come with the
+       buffers (``tools:block_timing`` is pending).
    * - T2
      - high
      - sf and fs have no Liberty, so ``signoff`` would step the logic
@@ -220,4 +227,4 @@ their coverage are listed below.
      - One-dimensional macro tables, seeded bisections and measured
        two-core times.
      - Two-core times in each closing note and in the datasheet,
-       section 7.
+       section 8.

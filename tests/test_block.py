@@ -133,6 +133,29 @@ def test_rail_case(case):
 
 
 # ------------------------------------------------------------ streamer
+# A tap and an inverter side by side. DEF files are never committed, so
+# the case is written here.
+TWO_CELLS = """VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN two_cells ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 1840 5440 ) ;
+COMPONENTS 2 ;
+    - tap0 kisma__tap_1 + PLACED ( 0 0 ) N ;
+    - inv0 kisma__inv_1 + PLACED ( 460 0 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+@pytest.fixture
+def two_cells(tmp_path):
+    path = tmp_path / "two_cells.def"
+    path.write_text(TWO_CELLS)
+    return path
+
+
 def stream(tmp_path, def_path, gds=GDS, lefs=None, map_path=MAP):
     out = tmp_path / "out.gds"
     command = [os.environ["PYTHON_EXE"], BLOCK / "stream.py", "--def", def_path,
@@ -149,8 +172,8 @@ def shape_counts(layout, cell):
     return {key: value for key, value in counts.items() if value}
 
 
-def test_stream_takes_cell_gds(tmp_path):
-    status, output, out = stream(tmp_path, CASES / "two_cells.def")
+def test_stream_takes_cell_gds(tmp_path, two_cells):
+    status, output, out = stream(tmp_path, two_cells)
     assert status == 0, output
     layout = db.Layout()
     layout.read(str(out))
@@ -164,11 +187,20 @@ def test_stream_takes_cell_gds(tmp_path):
         shape_counts(source, source.cell("kisma__inv_1"))
 
 
-def test_stream_missing_cell_gds(tmp_path):
-    status, output, out = stream(tmp_path, CASES / "two_cells.def",
+def test_stream_missing_cell_gds(tmp_path, two_cells):
+    status, output, out = stream(tmp_path, two_cells,
                                  gds=[path for path in GDS if "inv_1" not in path.name])
     assert status == 1
     assert "stream: no GDS holds kisma__inv_1" in output
+    assert not out.exists()
+
+
+def test_stream_cell_in_two_files(tmp_path, two_cells):
+    copy = tmp_path / "copy_of_inv.gds"
+    shutil.copy(BUILD / "gds" / "kisma__inv_1.gds", copy)
+    status, output, out = stream(tmp_path, two_cells, gds=GDS + [copy])
+    assert status == 1
+    assert f"stream: kisma__inv_1 is in both {BUILD / 'gds' / 'kisma__inv_1.gds'} and {copy}" in output
     assert not out.exists()
 
 
@@ -177,22 +209,21 @@ def test_stream_missing_def(tmp_path):
     assert status == 1 and "stream: no DEF at" in output
 
 
-def test_stream_missing_map(tmp_path):
-    status, output, _ = stream(tmp_path, CASES / "two_cells.def", map_path=tmp_path / "absent.map")
+def test_stream_missing_map(tmp_path, two_cells):
+    status, output, _ = stream(tmp_path, two_cells, map_path=tmp_path / "absent.map")
     assert status == 1 and "stream: no layer map at" in output
 
 
 def test_stream_garbled_def(tmp_path):
     garbled = tmp_path / "garbled.def"
-    text = (CASES / "two_cells.def").read_text()
-    garbled.write_text(text.replace("END COMPONENTS", "END COMPNENTS"))
+    garbled.write_text(TWO_CELLS.replace("END COMPONENTS", "END COMPNENTS"))
     status, output, _ = stream(tmp_path, garbled)
     assert status == 1 and "has no COMPONENTS section" in output
 
 
 def test_stream_component_count(tmp_path):
     short = tmp_path / "short.def"
-    short.write_text((CASES / "two_cells.def").read_text().replace("COMPONENTS 2 ;", "COMPONENTS 3 ;"))
+    short.write_text(TWO_CELLS.replace("COMPONENTS 2 ;", "COMPONENTS 3 ;"))
     status, output, _ = stream(tmp_path, short)
     assert status == 1 and "declares 3 components and lists 2" in output
 
