@@ -175,18 +175,18 @@ close $f
 if {$wired == 0} {
     fail "no routed net in $lengths"
 }
-set report [file join $out report.txt]
-set f [open $report w]
-puts $f [format "%-22s %.2f x %.2f um" die [expr {double([$die dx]) / $dbu}] [expr {double([$die dy]) / $dbu}]]
-puts $f [format "%-22s %.2f x %.2f um" core [expr {double([$core dx]) / $dbu}] [expr {double([$core dy]) / $dbu}]]
-puts $f [format "%-22s %.1f %%" utilisation [expr {100.0 * $cell_um2 / $core_um2}]]
-puts $f [format "%-22s %.1f um in %d nets" "signal wire length" $wire_um $wired]
-puts $f [format "%-22s %d" "route violations" $violations]
-puts $f [format "%-22s %d" "rails checked" $checked]
+set lines [list \
+    [format "%-22s %.2f x %.2f um" die [expr {double([$die dx]) / $dbu}] [expr {double([$die dy]) / $dbu}]] \
+    [format "%-22s %.2f x %.2f um" core [expr {double([$core dx]) / $dbu}] [expr {double([$core dy]) / $dbu}]] \
+    [format "%-22s %.1f %%" utilisation [expr {100.0 * $cell_um2 / $core_um2}]] \
+    [format "%-22s %.1f um in %d nets" "signal wire length" $wire_um $wired] \
+    [format "%-22s %d" "route violations" $violations] \
+    [format "%-22s %d" "rails checked" $checked]]
 foreach name [lsort [dict keys $counts]] {
-    puts $f [format "%-22s %d" $name [dict get $counts $name]]
+    lappend lines [format "%-22s %d" $name [dict get $counts $name]]
 }
-puts $f [format "%-22s %.1f s" "OpenROAD time" [expr {([clock milliseconds] - $flow_start) / 1000.0}]]
+lappend lines [format "%-22s %.1f s" "OpenROAD time" [expr {([clock milliseconds] - $flow_start) / 1000.0}]]
+set f [open [file join $out report.txt] w]
+puts $f [join $lines \n]
 close $f
-puts [string trimright [read [set f [open $report]]]]
-close $f
+puts [join $lines \n]

@@ -25,21 +25,29 @@ proc rails::boxes {block} {
 }
 
 # Nets of the boxes that cross the line y from x0 to x1. A net counts only
-# where one of its boxes spans the whole width.
+# where one of its boxes spans the whole width; a net with no such box is
+# named as covering part of the edge.
 proc rails::nets_at {boxes y x0 x1} {
-    set nets {}
+    set whole {}
+    set part {}
     foreach box $boxes {
         lassign $box net xmin ymin xmax ymax
         if {$y < $ymin || $y > $ymax || $xmax <= $x0 || $xmin >= $x1} {
             continue
         }
         if {$xmin > $x0 || $xmax < $x1} {
-            lappend nets "$net over part of the edge"
-        } elseif {$net ni $nets} {
-            lappend nets $net
+            lappend part $net
+        } else {
+            lappend whole $net
         }
     }
-    return [lsort -unique $nets]
+    set nets [lsort -unique $whole]
+    foreach net [lsort -unique $part] {
+        if {$net ni $whole} {
+            lappend nets "$net over part of the edge"
+        }
+    }
+    return [lsort $nets]
 }
 
 # Returns the number of cells checked, and stops on the first cell whose

@@ -44,7 +44,7 @@ def def_masters(text, path):
 
 
 def cell_layouts(gds_files, masters):
-    """One layout per GDS file, and the file that holds each master."""
+    """One layout per GDS file; every master must be in exactly one."""
     layouts = []
     source = {}
     for path in gds_files:
@@ -60,7 +60,7 @@ def cell_layouts(gds_files, masters):
     missing = [master for master in masters if master not in source]
     if missing:
         raise StreamError("no GDS holds " + ", ".join(missing))
-    return layouts, source
+    return layouts
 
 
 def stream(def_path, lef_files, gds_files, map_path, out_path):
@@ -69,7 +69,7 @@ def stream(def_path, lef_files, gds_files, map_path, out_path):
         read_file(path, "LEF")
     read_file(map_path, "layer map")
     masters = def_masters(text, def_path)
-    layouts, source = cell_layouts(gds_files, masters)
+    layouts = cell_layouts(gds_files, masters)
 
     options = db.LoadLayoutOptions()
     config = options.lefdef_config

@@ -548,9 +548,10 @@ and top edge of every placed cell from the database and stops, naming the
 cell, at the first that is not VGND, VPWR, VGND. A rail that spans only
 part of the cell's width does not count. ``tests/test_block.py`` runs the
 check on drawn databases (a wrong net at each edge, a rail one database
-unit short, two nets on one edge, no met1 rails and an unplaced cell) and
-on the flow with a test patch that leaves the ``kisma_dh`` rows in place
-during ``pdngen``, which it stops at the first inverter.
+unit short, a second piece of the same net, two nets on one edge, no met1
+rails and an unplaced cell) and on the flow with a test patch that leaves
+the ``kisma_dh`` rows in place during ``pdngen``, which it stops at the
+first inverter.
 
 7.2 Results
 -----------

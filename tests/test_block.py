@@ -115,6 +115,7 @@ RAIL_CASES = {
     "middle_vgnd": r"^FAIL rails: u0 \(kisma__inv_1\) has VGND on its middle edge, not VPWR$",
     "shifted_241": r"^FAIL rails: u0 \(kisma__inv_1\) has no rail on its top edge, not VGND$",
     "short_rail":  r"^FAIL rails: u1 \(kisma__inv_1\) has VGND over part of the edge on its top edge",
+    "split_same_net": r"^PASS 2$",
     "two_nets":    r"^FAIL rails: u1 \(kisma__inv_1\) has VGND, VPWR on its top edge",
     "no_rails":    r"^FAIL rails: the block has no met1 rails$",
     "met2_only":   r"^FAIL rails: the block has no met1 rails$",
@@ -156,10 +157,10 @@ def two_cells(tmp_path):
     return path
 
 
-def stream(tmp_path, def_path, gds=GDS, lefs=None, map_path=MAP):
+def stream(tmp_path, def_path, gds=GDS, map_path=MAP):
     out = tmp_path / "out.gds"
     command = [os.environ["PYTHON_EXE"], BLOCK / "stream.py", "--def", def_path,
-               "--lef", TECH_LEF, *(lefs or LEFS), "--gds", *gds, "--map", map_path, "--out", out]
+               "--lef", TECH_LEF, *LEFS, "--gds", *gds, "--map", map_path, "--out", out]
     result = run(command)
     return result.returncode, result.stdout + result.stderr, out
 

@@ -72,6 +72,10 @@ switch -- $::env(RAIL_CASE) {
     shifted_241 {
         draw [list {VGND 0 0 2760} {VPWR 2720 0 2760} {VGND 5681 0 2760}]
     }
+    split_same_net {
+        # A second VGND piece over part of u1's top edge is the same net
+        draw [concat $good [list {VGND 5440 1380 2000}]]
+    }
     two_nets {
         draw [concat $good [list {VPWR 5440 1380 2760}]]
     }
