@@ -20,7 +20,8 @@ SIGNOFF  ?= signoff
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIG   := signoff/kisma.toml
 
-CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 kisma__inv_1
+CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 \
+         kisma__inv_1 kisma__nand3_1 kisma__nor3_1
 
 # Liberty corners; the typical one gives the Verilog delays
 CORNERS := tt_025C_0v40 ss_n40C_0v40 ff_125C_0v40
@@ -31,7 +32,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract lib verilog block test unit tapspace clean
+.PHONY: all layout lef views extract lib verilog block compare test unit tapspace clean
 
 all: views block
 
@@ -134,6 +135,21 @@ build/block/final.gds: build/block/final.def $(GDS) block/stream.py
 
 block: build/block/final.gds
 	@cat build/block/report.txt
+
+# ------------------------------------------------------------ kit comparison
+# Both sides are compared on netlists that signoff extract writes
+COMPARE_CELLS := kisma__inv_1 kisma__nand3_1 kisma__nor3_1
+COMPARE_KIT   := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor3_1
+
+build/extracted/.kit_stamp: $(CONFIG)
+	@mkdir -p build/log build/extracted
+	$(SIGNOFF) extract $(CONFIG) $(COMPARE_KIT) >build/log/extract_kit.log 2>&1 \
+	    || { tail -5 build/log/extract_kit.log; exit 1; }
+	@touch $@
+
+compare: build/extracted/.stamp build/extracted/.kit_stamp
+	$(PYTHON) compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 \
+	    --jobs 4 --work build/compare $(COMPARE_CELLS)
 
 # ------------------------------------------------------------ tests
 # Both suites run, so both counts reach the CI summary

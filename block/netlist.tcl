@@ -4,10 +4,12 @@
 #
 # usage: tclsh block/netlist.tcl OUT [CHAINS [LENGTH]]
 #
-# The block holds CHAINS inverter chains of LENGTH stages from in[i] to
+# The block holds CHAINS inverting chains of LENGTH stages from in[i] to
 # out[i], and one tie cell whose HI and LO each drive one more inverter.
-# Tap and fill cells are placed by the flow. This netlist stands in for
-# the RTL until the logic cells exist.
+# Stage LENGTH/3 of each chain is a NAND3 with its other inputs on HI and
+# stage 2*LENGTH/3 a NOR3 with its other inputs on LO, and chain i enters
+# them on pin i mod 3. Tap and fill cells are placed by the flow. This
+# netlist stands in for the RTL until the flop exists.
 
 namespace eval block {}
 
@@ -36,7 +38,7 @@ proc block::netlist {chains length} {
             set in [expr {$stage == 0 ? "in\[$chain\]" : "c${chain}_$stage"}]
             set next [expr {$stage + 1}]
             set out [expr {$next == $length ? "out\[$chain\]" : "c${chain}_$next"}]
-            append text "  kisma__inv_1 u_c${chain}_s$stage (.A($in), .Y($out));\n"
+            append text "  [stage $chain $stage $length $in $out]\n"
         }
     }
 
@@ -46,6 +48,30 @@ proc block::netlist {chains length} {
     append text "  kisma__inv_1 u_lo (.A(tie_lo), .Y(out\[[expr {$chains + 1}]\]));\n"
     append text "endmodule\n"
     return $text
+}
+
+# One chain stage: an inverter, or a gate with its other inputs tied
+# to their non-controlling level
+proc block::stage {chain stage length in out} {
+    set name u_c${chain}_s$stage
+    set pins {A B C}
+    set pin [lindex $pins [expr {$chain % 3}]]
+    if {$length >= 3 && $stage == $length / 3} {
+        set cell kisma__nand3_1
+        set side tie_hi
+    } elseif {$length >= 3 && $stage == 2 * $length / 3} {
+        set cell kisma__nor3_1
+        set side tie_lo
+    } else {
+        return "kisma__inv_1 $name (.A($in), .Y($out));"
+    }
+    set connections {}
+    foreach other $pins {
+        set net [expr {$other eq $pin ? $in : $side}]
+        lappend connections ".${other}($net)"
+    }
+    lappend connections ".Y($out)"
+    return "$cell $name ([join $connections {, }]);"
 }
 
 proc block::main {arguments} {

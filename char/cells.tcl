@@ -7,6 +7,8 @@
 namespace eval char {
     variable functions {
         kisma__inv_1   {Y  "!A"}
+        kisma__nand3_1 {Y  "!(A&B&C)"}
+        kisma__nor3_1  {Y  "!(A|B|C)"}
         kisma__tie_1   {HI "1"  LO "0"}
     }
 }

@@ -236,7 +236,7 @@ proc char::lib_cell {figures area} {
             set total [expr {$total + $power}]
         }
         if {[llength $floored] > 0} {
-            append text "        /* leakage under the simulator's abstol is given as abstol x VDD */\n"
+            append text "        /* leakage that the simulator gives as negative, within abstol, is written as 0 */\n"
         }
         append text "        cell_leakage_power : [lib_number [expr {$total / [dict size $leakage] * 1e12}]];\n"
         dict for {state power} $leakage {

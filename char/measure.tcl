@@ -89,9 +89,11 @@ proc char::characterise {config corner netlist cell outputs grid folder} {
         if {$current < -$floor} {
             error "char: $cell draws [num $current] A from VPWR with inputs $state; leakage cannot be negative"
         }
-        # under abstol the current is not resolved, so its bound is reported
-        if {$current < $floor} {
-            set current $floor
+        # A current under abstol is kept as simulated, because signoff
+        # repeats it with the same options. One that is negative within
+        # abstol is noise about zero and is written as zero.
+        if {$current < 0} {
+            set current 0.0
             lappend floored $state
         }
         dict set leakage $state [expr {$current * $vdd}]

@@ -55,7 +55,7 @@ of a neighbour's implant of the same kind, in its own row or in the next.
 2 Cells
 =======
 
-The cells of the first stage are listed below. Areas are those that
+The cells built so far are listed below. Areas are those that
 ``signoff`` reports for the drawn layouts.
 
 .. list-table::
@@ -84,6 +84,54 @@ The cells of the first stage are listed below. Areas are those that
      - 7.51
      - two ``nfet_01v8_lvt`` fingers of 0.785/0.15 (one per row) and one
        ``pfet_01v8`` of 1.28/0.15 about VPWR, on one poly line
+   * - ``kisma__nand3_1``
+     - 5
+     - 12.51
+     - a stack of three ``nfet_01v8_lvt`` of 0.42/0.15 in the lower row and
+       three ``pfet_01v8`` of 0.50/0.22 in parallel about VPWR
+   * - ``kisma__nor3_1``
+     - 5
+     - 12.51
+     - three ``nfet_01v8_lvt`` of 0.50/0.30 in parallel in the lower row and
+       a stack of three ``pfet_01v8`` of 0.42/0.15 about VPWR
+
+Both gates keep their devices in the lower row and the VPWR band and
+contact their inputs in the upper row. The lengthened devices set the
+gate pitch, and with it the width of five sites (section 4.2). The kit's
+``sky130_fd_sc_hd__nand3_1`` and ``__nor3_1`` take 5.00 um2 each. The
+inputs are named in stack order, so that A is the input nearest the
+output in both gates. ``snm/nearest.py`` finds that input from the
+netlist's topology, and ``tests/test_nearest.py`` holds each schematic
+and extracted netlist to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 39 39
+
+   * - Pin
+     - Direction
+     - ``kisma__nand3_1``
+     - ``kisma__nor3_1``
+   * - A
+     - input
+     - nFET with its drain on Y, nearest the output
+     - pFET with its drain on Y, nearest the output
+   * - B
+     - input
+     - middle nFET of the stack
+     - middle pFET of the stack
+   * - C
+     - input
+     - nFET with its source on VGND
+     - pFET with its source on VPWR
+   * - Y
+     - output
+     - !(A & B & C)
+     - !(A | B | C)
+   * - VPWR, VGND, VPB, VNB
+     - inout
+     - supply, ground, n-well and substrate
+     - supply, ground, n-well and substrate
 
 3 Tap Spacing
 =============
@@ -134,8 +182,11 @@ Alternate rows start their taps half a pitch in, so ``-endcap_master
 kisma__tap_1`` also places a tap at both ends of every row. The routed block
 is the final check, with Magic's full rules, and comes with the test block.
 
-4 Inverter Sizing
-=================
+4 Sizing
+========
+
+4.1 Inverter
+------------
 
 At 0.40 V both devices are in weak inversion, and the skewed corners move
 the switching point far from mid-supply. In the fs section of the kit's
@@ -144,9 +195,10 @@ margin at fs grows with nFET width, and the pFET width hardly matters above
 1.28 um. ``kisma__inv_1`` therefore has two nFET fingers of 0.785 um, the
 widest that a row holds, and one pFET of 1.28 um. The table gives the
 switching point and the MEC noise margin of two inverters back to back,
-from ``$PYTHON_EXE study/sizing/inv_1_check.py --extract`` at commit
-d747d77, for the schematic and for the netlist that ``signoff extract``
-writes.
+from ``$PYTHON_EXE study/sizing/dc_check.py kisma__inv_1`` at commit
+@COMMIT@ (``study/sizing/inv_1_check.md``), for the schematic and for the
+netlist that ``signoff extract`` writes. The figures are unchanged from
+the first run of this check at commit d747d77.
 
 .. list-table::
    :header-rows: 1
@@ -215,65 +267,206 @@ square search in the same run, which must agree within 0.5 mV. These
 figures are study figures. The specification row ``snm_inv_inv`` is judged
 by ``signoff`` once the SNM bench exists.
 
-5 Comparison with the Kit
-=========================
+4.2 NAND3 and NOR3
+------------------
 
-The kit's ``sky130_fd_sc_hd__inv_1`` was simulated beside ``kisma__inv_1``
-at tt, 25 C and 0.40 V, each driven by a copy of itself and loaded by four
-copies of itself, by ``$PYTHON_EXE study/sizing/kit_compare.py`` at commit
-d747d77. Both are schematics without wiring or junction capacitance. The
-energy is all the charge drawn from the cell's supply over one input cycle,
-times VDD.
+The two gates are sized for the smallest total device width, counted as
+the sum of W x L / 0.15 um over every device, at which each of their five
+pairs (with itself, with the other gate and with ``kisma__inv_1``) keeps
+an MEC of 0.15 VDD plus 10 mV (70 mV) at fs and sf and 0.15 VDD at tt, ss
+and ff. Energy follows width, while the FO4 delay barely moves. Each
+curve is a DC sweep of the gate with its nearest input switched and the
+other inputs at the non-controlling level. The study swept 1386 NAND3 and
+1716 NOR3 schematics over the families that the template can draw, fs
+and sf first, in ``$PYTHON_EXE study/sizing/dc_sizing.py kisma__nand3_1
+kisma__nor3_1`` at commit @COMMIT@ (``study/sizing/gates_dc.md``).
+
+No sizing at the minimum length meets the rule. In the fs models a
+minimum-length pFET is much stronger than a longer one, so with 0.15 um
+pFETs the best NAND3 keeps 40.5 mV in its worst pair with one nFET stack
+and 61.3 mV with two stacks in parallel. A longer channel on the strong
+device moves the switching point down. The chosen sizes lengthen the
+NAND3 pFETs to 0.22 um and the NOR3 nFETs to 0.30 um, and keep every
+other device at the minimum width.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 12 18 22
+   :widths: 20 30 30 10 10
 
-   * - Quantity
-     - Unit
-     - ``kisma__inv_1``
-     - ``sky130_fd_sc_hd__inv_1``
-   * - Rise delay, 50 % to 50 %
-     - ns
-     - 287
-     - 11392
-   * - Fall delay, 50 % to 50 %
-     - ns
-     - 251
-     - 6132
-   * - Energy per cycle, FO4
-     - fJ
-     - 1.98
-     - 1.03
-   * - Leakage, input low
-     - pA
-     - 0.74
-     - 0.03
-   * - Leakage, input high
-     - pA
-     - 6.01
-     - 0.01
-   * - Area
-     - um2
-     - 7.51
-     - 3.75
+   * - Cell
+     - nFETs, W/L (um)
+     - pFETs, W/L (um)
+     - Sites
+     - Width (um)
+   * - ``kisma__nand3_1``
+     - three in series, 0.42/0.15
+     - three in parallel, 0.50/0.22
+     - 5
+     - 3.46
+   * - ``kisma__nor3_1``
+     - three in parallel, 0.50/0.30
+     - three in series, 0.42/0.15
+     - 5
+     - 4.26
 
-The inverter is 25 to 40 times faster than the kit's at the same supply,
-because the lvt nFET and the standard pFET carry far more current at 0.40 V
-than the kit's standard nFET and high-threshold pFET. It loses on area and
-energy. Its FO4 load is larger (10.7 fF against 5.6 fF), and a double-height
-cell of three sites is twice the kit's three-site cell. Its leakage is also
-higher, by the same device choice that makes it fast. The cell therefore
-stands in ``signoff/pending`` as ``compare:kisma__inv_1:area``,
-``compare:kisma__inv_1:energy`` and ``compare:kisma__inv_1:leakage``.
+The table gives the MEC of each pair at the five corners, from the
+schematics. The limit is 60 mV at tt, ss and ff and 70 mV at sf and fs.
 
-The fall delay was compared with the hand calculation C x VDD/2 / I, from the charge that
-leaves the load (10.67 fF) and the pull-down current at half supply
-(12.43 nA). The estimate of 172 ns is 1.46 times short of the simulated
-251 ns, which is the expected effect of the ramp input. The energy was
-checked as C x VDD^2 of the load alone, 1.71 fJ, which is 86 % of the
-simulated figure; the rest is the cell's own drain capacitance, crowbar
-current and leakage.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 12 12 12
+
+   * - Pair
+     - tt (mV)
+     - ss (mV)
+     - ff (mV)
+     - sf (mV)
+     - fs (mV)
+   * - nand3_nand3
+     - 157.2
+     - 147.9
+     - 139.9
+     - 77.5
+     - 84.2
+   * - nor3_nor3
+     - 154.6
+     - 164.3
+     - 120.6
+     - 110.1
+     - 72.5
+   * - nand3_nor3
+     - 142.9
+     - 144.1
+     - 110.5
+     - 76.0
+     - 71.6
+   * - inv_nand3
+     - 132.8
+     - 146.3
+     - 102.5
+     - 73.9
+     - 76.2
+   * - inv_nor3
+     - 143.2
+     - 155.6
+     - 113.3
+     - 107.7
+     - 71.7
+
+``$PYTHON_EXE study/sizing/dc_check.py kisma__nand3_1 kisma__nor3_1``
+repeats each gate paired with itself on its extracted netlist
+(``nand3_1_check.md`` and ``nor3_1_check.md``). The MEC at tt, ff, sf and
+fs is within 0.1 mV of the schematic's, and at ss the drawn junctions
+raise it by 15.6 mV (NAND3) and 3.3 mV (NOR3).
+
+Every pair keeps 0.15 VDD at every corner, so no pair of these cells
+stands in ``signoff/pending`` for its margin, and the ``snm_`` rows wait
+only for the SNM bench. The stretch points gate nothing. At 0.30 V the
+pairs keep 0.18 VDD at ss and ff but only 0.094 VDD at sf and 0.015 VDD
+at fs, and at fs and 125 C the NAND3 pairs have no margin at all, which
+is the case of finding R6. The full stretch table is in
+``gates_dc.md``.
+
+The best four-site pair (0.15 um devices only) reaches 40.5 mV at fs with
+15.57 um of width, so five sites are the price of the margin. The chosen
+pair takes 0.70 fJ (NAND3) and 0.81 fJ (NOR3) per FO4 cycle at tt as
+schematics, against 1.96 fJ and 1.63 fJ for the best four-site pair.
+
+The slowest FO4 delays at the corners without Liberty set the vector
+step of ``signoff`` ``logic``. From ``compare/kit_compare.py --corner
+sf_025C_0v40 --corner fs_025C_0v40 --side kisma`` on the extracted
+netlists, the slower edge is 1.7 us (inv_1), 17.1 us (nand3_1) and
+15.1 us (nor3_1) at sf and 2.4 us, 30.2 us and 0.77 us at fs, well under
+the ``step_ns`` of 200 us.
+
+5 Comparison with the Kit
+=========================
+
+Each cell is compared with the ``sky130_fd_sc_hd`` cell of the same
+function and drive at 0.40 V, with both sides on the netlists that
+``signoff extract`` writes, so wiring and junction capacitance are in
+both. The cell under test is driven on its input nearest the output by a
+copy of itself and loads the same input of four copies of itself, with
+the other inputs at their non-controlling level. The energy is the charge
+drawn from the cell's own supply over one input cycle, times VDD, and the
+leakage is the mean static supply current over every input state. Areas
+are the LEF sizes. The table gives the figures of ``make compare`` at
+commit @COMMIT@ (``compare/kit_compare.md`` has every state and edge),
+each as KISMA against kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 20 16 20 12
+
+   * - Corner
+     - Cell
+     - FO4 delay, slower edge
+     - Energy (fJ)
+     - Mean leakage
+     - Area (um2)
+   * - tt
+     - ``inv_1``
+     - 456 ns / 16.4 us
+     - 3.01 / 1.42
+     - 3.36 / 0.011 pA
+     - 7.51 / 3.75
+   * - tt
+     - ``nand3_1``
+     - 2.68 us / 24.2 us
+     - 1.26 / 1.70
+     - 0.147 / 0.011 pA
+     - 12.51 / 5.00
+   * - tt
+     - ``nor3_1``
+     - 969 ns / 76.0 us
+     - 1.38 / 1.69
+     - 1.41 / 0.0091 pA
+     - 12.51 / 5.00
+   * - ss
+     - ``inv_1``
+     - 89.0 us / 187 ms
+     - 2.89 / 1.46
+     - 0.29 / 0.046 fA
+     - 7.51 / 3.75
+   * - ss
+     - ``nand3_1``
+     - 625 us / 212 ms
+     - 1.22 / 2.05
+     - 0.11 / 0.077 fA
+     - 12.51 / 5.00
+   * - ss
+     - ``nor3_1``
+     - 220 us / 1.05 s
+     - 1.27 / 3.49
+     - 0.19 / 0.067 fA
+     - 12.51 / 5.00
+
+Every KISMA cell is 9 to 78 times faster than its kit cell at tt and 340
+to 4800 times faster at ss, because the lvt nFET and the standard pFET
+carry far more current at 0.40 V than the kit's standard nFET and
+high-threshold pFET. ``kisma__nand3_1`` takes 26 % less energy per FO4
+cycle than ``sky130_fd_sc_hd__nand3_1`` at tt and 41 % less at ss, and
+``kisma__nor3_1`` 18 % and 64 % less than ``sky130_fd_sc_hd__nor3_1``. At
+ss part of the kit cells' energy is the leakage of their 10 ms to 20 s
+periods, which the simulator floor sets. Both gates win on delay and
+energy because their narrow devices present an FO4 load of 6.0 to 6.5 fF
+against 7.3 to 7.4 fF for the kit cells.
+
+The figures that the KISMA cells lose stand in ``signoff/pending`` with
+both values. Every cell loses on area, because a double-height cell of N
+sites has the area of a kit cell of 2N sites, and the lengthened devices
+of the two gates set a pitch of five sites. Every cell leaks more, by the
+same device choice that makes it fast, and ``kisma__inv_1`` also takes
+twice the kit's energy, because its fs-driven sizing gives it 15 fF of
+FO4 load against 7 fF. At ss the leakage of both sides is set by gmin,
+and only the tt leakage is compared.
+
+Each kind of figure is checked against a hand calculation from probes of
+the same run, and the run fails outside a ratio of 1.5. The delay is
+C x VDD/2 / I with the input ramp taken into account (ratios 0.81 to
+1.18), the energy is the load and output charge times VDD plus the
+leakage share (0.96 to 1.08), and one leakage state of each cell is
+repeated with its off devices simulated alone (1.00 to 1.08).
 
 6 Characterisation
 ==================
@@ -375,10 +568,14 @@ current of a source that drives a small capacitive node rings, and at tt
 the integrated input charge of the FO4 stage came out as 0.1 fC against
 1.5 fC with gear. Delays agreed to 0.1 % between the two methods.
 
-A leakage current below ngspice's ``abstol`` (1e-16 A) is not resolved.
-Such a state is written as abstol x VDD, 4e-5 pW, with a comment in the
-Liberty. This applies to ``kisma__tie_1``, whose devices have no voltage
-across them at rest, at every corner. The physical cells (tap and fill)
+A leakage current below ngspice's ``abstol`` (1e-16 A) is written as
+simulated, because ``signoff`` repeats it with the same options. At
+ss_n40C_0v40 the three-device stacks of ``kisma__nand3_1`` and
+``kisma__nor3_1`` leak about 7e-17 A in their all-off state. A current
+that is negative within ``abstol`` is noise about zero and is written as
+0, with a comment in the Liberty. ``kisma__tie_1``, whose devices have no
+voltage across them at rest, gets 0 at tt and ff and 2e-6 pW of such
+noise at ss. The physical cells (tap and fill)
 have no device and carry area and ``pg_pin`` groups only, as the kit lists
 its decap cells.
 
@@ -516,10 +713,14 @@ build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
 
 The test block places and routes every row cell in one design, so that the
 cells are shown to abut, tap and route as a user's block would use them.
-Until the logic cells exist, its netlist is written by
-``block/netlist.tcl``: six chains of twelve ``kisma__inv_1`` from
+Until the flop exists, its netlist is written by
+``block/netlist.tcl``: six inverting chains of twelve stages from
 ``in[i]`` to ``out[i]``, and one ``kisma__tie_1`` whose HI and LO each
-drive one more inverter. ``make block`` runs ``block/flow.tcl`` in
+drive one more inverter. Stage 4 of each chain is a ``kisma__nand3_1``
+with its other inputs on HI and stage 8 a ``kisma__nor3_1`` with its
+other inputs on LO, and chain i enters both gates on pin A, B or C in
+turn (i mod 3), so every input pin of both gates is routed. The other
+stages are ``kisma__inv_1``. ``make block`` runs ``block/flow.tcl`` in
 OpenROAD on the LEF and GDS built in the same run and streams the routed
 DEF to ``build/block/final.gds`` with ``block/stream.py``, which takes
 every cell from its own GDS. ``signoff`` judges the result under

@@ -71,12 +71,14 @@ it is built.
        halves the SNM of a NAND3 pair.
      - ``gmin=1e-16 abstol=1e-16`` once in ``[spice] options`` of
        ``signoff/kisma.toml``, read from there by every deck writer.
-     - The option is in ``signoff/kisma.toml``, and the characteriser
-       reads it from there. ``tests/test_char_check.py`` repeats inverter
-       operating points at ss_n40C_0v40 at gmin 1e-18: the output at VDD/2
-       moves 0.010 mV (resolution 0.1 mV) and the leakage under abstol x
-       VDD (datasheet, section 6.4). The sizing decks of ``study/sizing``
-       still write the option themselves.
+     - The option is in ``signoff/kisma.toml``, and the characteriser,
+       the sizing study and the kit comparison read it from there.
+       ``tests/test_char_check.py`` repeats inverter operating points at
+       ss_n40C_0v40 at gmin 1e-18: the output at VDD/2 moves 0.010 mV
+       (resolution 0.1 mV) and the leakage under abstol x VDD (datasheet,
+       section 6.4). The same options hold ``klu``, because the default
+       solver gave the NOR3's leakage near abstol 1.7 times higher than
+       ``signoff``.
    * - R5
      - high
      - A clock-pin limit of 1.0 fF is below any static CMOS input.
@@ -114,7 +116,11 @@ it is built.
        the nearest one, against the reference paper's order.
      - The far-input fault is caught structurally, and the SNM change is a
        score per corner.
-     - Harness test and ``make study``, with the SNM tool (pending).
+     - ``snm/nearest.py`` finds the input whose stack device has a drain
+       on the output from the netlist, and ``tests/test_nearest.py`` fails
+       NAND3 and NOR3 netlists with that device moved to the far end. The
+       sizing study and the kit comparison switch the input it finds. The
+       harness fault and ``make study`` come with the SNM tool (pending).
    * - R10
      - medium
      - On two cores the run grows past the budget, and one deck per row
@@ -149,14 +155,16 @@ the design as it stands, with the shortest run that shows it.
      - A double-height cell of two sites is already larger than the kit's
        three-site inverter, NAND2 and NOR2, and no check fails when a cell
        misses the kit's area, delay or energy.
-     - Held. ``kisma__inv_1`` needs three sites, 7.51 um2 against 3.75 um2
-       for ``sky130_fd_sc_hd__inv_1``. At tt and 0.40 V it is 25 to 40
-       times faster, but draws 1.98 fJ against 1.03 fJ per FO4 cycle and
-       leaks more. A single-height template is a change of plan, so the
-       case stays open.
-     - ``compare:kisma__inv_1:area``, ``:energy``, ``:leakage`` and
-       ``tools:compare`` in ``signoff/pending``; figures in the
-       datasheet, section 5.
+     - Held. On extracted netlists ``kisma__inv_1`` is 36 times faster
+       than ``sky130_fd_sc_hd__inv_1`` at tt but takes 3.01 fJ against
+       1.42 fJ per FO4 cycle, and ``kisma__nand3_1`` and ``kisma__nor3_1``
+       are faster and take 18 to 26 % less energy than their kit cells at
+       tt. All three lose on area (7.51 um2 against 3.75 um2, and
+       12.51 um2 against 5.00 um2) and on leakage. A single-height
+       template is a change of plan, so the case stays open.
+     - ``make compare`` (``compare/kit_compare.py`` on the extracted
+       netlists of both sides at tt and ss); the ``compare:`` rows of
+       ``signoff/pending`` for every figure lost; datasheet, section 5.
    * - S2
      - The master and slave loops of the flop have no noise margin row and
        are not in the mismatch runs.
@@ -205,9 +213,10 @@ their coverage are listed below.
        vectors at 6 ns.
      - ``step_ns`` above the slowest delay at those corners.
      - ``[library] step_ns`` of 200 us in ``signoff/kisma.toml``, against
-       an inverter FO4 delay of at most 2.5 us at fs; ``signoff`` ``logic``
-       passes at sf and fs. The flop and the macro set their own with
-       those cells (pending).
+       a slowest FO4 delay of 30.2 us (``kisma__nand3_1`` falling at fs;
+       datasheet, section 4.2); ``signoff`` ``logic`` passes at sf and fs
+       for every cell. The flop and the macro set their own with those
+       cells (pending).
    * - T3
      - high
      - No release could be cut while comparison rows stood for cells that
@@ -220,7 +229,10 @@ their coverage are listed below.
      - The kit's dfrtp_1 was given as 25 sites, where its LEF gives 20
        sites and 25.0 um2.
      - The flop must fit in 9 double-height sites.
-     - ``compare``, with the flop (pending).
+     - ``compare/kit_compare.py`` reads every kit cell's size from the
+       kit's LEF and fails on a missing macro or a garbled SIZE
+       (``tests/test_compare.py``). The flop's comparison comes with the
+       flop (pending).
    * - T5
      - medium
      - The budget summed past 60 minutes on two cores.

@@ -27,18 +27,23 @@ namespace eval kisma {
         licon.8      0.05
         licon.8a     0.08
         licon.11     0.055
+        licon.9      0.11
         licon.14     0.19
+        licon.15     0.10
         li.1         0.17
         li.3         0.17
         li.5         0.08
+        li.6         0.0561
         ct.1         0.17
         ct.2         0.19
         m1.1         0.14
         m1.2         0.14
         m1.4         0.03
         m1.5         0.06
+        npc.2        0.27
         nsd.1        0.38
         nsd.5a       0.125
+        psd.5a       0.125
         lvtn.1a      0.38
         lvtn.4b      0.18
         psd.10b      0.07011

@@ -292,12 +292,12 @@ test liberty-1.3 {pin capacitance, fall above rise} -body {
     list $rise $fall
 } -result {3.6 3.8}
 
-test liberty-1.4 {leakage under abstol is marked} -body {
+test liberty-1.4 {leakage noise below zero is marked} -body {
     set figures [dict create cell kisma__tie_1 ports {VGND VNB VPB VPWR HI LO} \
-                     outputs {HI "1" LO "0"} leakage {{} 4e-17} floored {{}} arcs {} \
+                     outputs {HI "1" LO "0"} leakage {{} 0.0} floored {{}} arcs {} \
                      grid {slews {5e-07} loads {15.2} fo4_delay 8e-07 fo4_load 15.2}]
     set text [char::lib_cell $figures 7.5072]
-    list [regexp {abstol x VDD \*/\s*cell_leakage_power : 4e-05;} $text] \
+    list [regexp {written as 0 \*/\s*cell_leakage_power : 0;} $text] \
         [regexp {function : "1";} $text] [regexp {timing} $text]
 } -result {1 1 0}
 

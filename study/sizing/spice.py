@@ -1,0 +1,177 @@
+# ======================================================================
+# spice.py                  configuration, ngspice runner and sweeps
+# ======================================================================
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+# keep the study folder free of bytecode
+sys.dont_write_bytecode = True
+import mec
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+CONFIG = ROOT / "signoff" / "kisma.toml"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Any of these in the log means a point or a run that did not converge.
+FAILURE = re.compile(r"^\s*(error|fatal)|\b(aborted|failed|too small|singular)\b",
+                     re.IGNORECASE)
+
+
+class StudyError(Exception):
+    pass
+
+
+# ---- configuration ---------------------------------------------------------
+
+def load_toml(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
+def spice_options(path=CONFIG):
+    """The [spice] options line that every deck must carry."""
+    options = load_toml(path).get("spice", {}).get("options")
+    if not isinstance(options, str) or not options.strip():
+        raise StudyError(f"{path} has no [spice] options")
+    return options.strip()
+
+
+def limit_tables(path=CONFIG):
+    """Corner and spec tables of the configuration and its included limits."""
+    settings = load_toml(path)
+    tables = {"corner": [], "spec": []}
+    if "include" in settings:
+        included = pathlib.Path(settings["include"])
+        if not included.is_absolute():
+            included = ROOT / included
+        extra = load_toml(included)
+        for key in tables:
+            tables[key] += extra.get(key, [])
+    for key in tables:
+        tables[key] += settings.get(key, [])
+    return tables
+
+
+def corners(path=CONFIG):
+    """(label, lib, temp, vdd) of every specified corner, in file order."""
+    merged = {}
+    for table in limit_tables(path)["corner"]:
+        merged.setdefault(table["name"], {}).update(table)
+    found = []
+    for name, table in merged.items():
+        if "process" not in table:
+            continue
+        missing = [key for key in ("vdd", "temp") if key not in table]
+        if missing:
+            raise StudyError(f"corner {name} has no {', '.join(missing)}")
+        found.append((table["process"], table["process"], int(table["temp"]),
+                      float(table["vdd"])))
+    if not found:
+        raise StudyError(f"{path} and its include define no process corner")
+    return found
+
+
+def pair_limit(figures, path=CONFIG):
+    """Smallest MEC / VDD that the specified rows of the given pairs allow."""
+    rows = [spec for spec in limit_tables(path)["spec"]
+            if spec.get("figure") in {f"snm.{figure}_mec_frac" for figure in figures}]
+    missing = sorted(set(figures) - {spec["figure"][4:-9] for spec in rows})
+    if missing:
+        raise StudyError(f"no spec row for the pair(s) {', '.join(missing)}")
+    gating = [spec["min"] for spec in rows if not spec.get("stretch") and "min" in spec]
+    if not gating:
+        raise StudyError(f"no gating min for the pairs {', '.join(figures)}")
+    return max(gating)
+
+
+def stretch_points(figures, path=CONFIG):
+    """Supplies and temperatures of the stretch rows of the given pairs."""
+    supplies, temperatures = set(), set()
+    for spec in limit_tables(path)["spec"]:
+        if not spec.get("stretch") or spec.get("figure") not in \
+                {f"snm.{figure}_mec_frac" for figure in figures}:
+            continue
+        at = spec.get("at", {})
+        supplies.update(float(v) for v in np.atleast_1d(at.get("vdd", [])))
+        temperatures.update(int(t) for t in np.atleast_1d(at.get("temp", [])))
+    if not supplies or not temperatures:
+        raise StudyError(f"no stretch supply or temperature for {', '.join(figures)}")
+    return sorted(supplies), sorted(temperatures)
+
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StudyError("PDK_ROOT is not set")
+    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise StudyError(f"no model library {path}")
+    return str(path)
+
+
+# ---- ngspice ---------------------------------------------------------------
+
+def run_ngspice(folder, deck_text, raw_name="dc.raw"):
+    """Run one deck in its own folder on one thread; returns (wall s, log text)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = folder / raw_name if raw_name else None
+    if raw:
+        raw.unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck_text)
+
+    start = time.time()
+    with open(folder / "ngspice.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log,
+                             stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    wall = time.time() - start
+    text = (folder / "ngspice.log").read_text()
+    if run.returncode != 0:
+        raise StudyError(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
+    failures = [line for line in text.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise StudyError(f"ngspice reported '{failures[0].strip()}', see {folder / 'ngspice.log'}")
+    if raw and not raw.is_file():
+        raise StudyError(f"ngspice wrote no {raw}")
+    return wall, text
+
+
+def read_sweep(raw, names, vdd, steps):
+    """Input sweep and named vectors of a DC raw file, checked for range and length."""
+    vectors = mec.read_raw(raw)
+    missing = [name for name in ["v(a)"] + list(names) if name not in vectors]
+    if missing:
+        raise StudyError(f"{raw} lacks {', '.join(missing[:4])}"
+                         + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    vin = vectors["v(a)"]
+    if len(vin) != steps + 1 or abs(vin[0]) > 1e-9 or abs(vin[-1] - vdd) > 1e-6:
+        raise StudyError(f"{raw}: sweep of {len(vin)} points from {vin[0]:g} to {vin[-1]:g} V, "
+                         f"expected {steps + 1} from 0 to {vdd:g} V")
+    return vin, {name: vectors[name] for name in names}
+
+
+def measurements(text):
+    """name = value lines that ngspice prints for meas and print."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b",
+                         line, re.IGNORECASE)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values

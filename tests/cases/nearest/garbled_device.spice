@@ -1,0 +1,8 @@
+* ======================================================================
+* garbled_device.spice      device line with three terminals
+* ======================================================================
+
+.subckt kisma__inv_1 A VGND VNB VPB VPWR Y
+XN0 Y A VGND sky130_fd_pr__nfet_01v8_lvt w=0.785 l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.28 l=0.15
+.ends kisma__inv_1

@@ -1,0 +1,3 @@
+# sizing study configuration with a broken table
+[spice
+options = "gmin=1e-16 abstol=1e-16 method=gear"

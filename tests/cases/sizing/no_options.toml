@@ -1,0 +1,4 @@
+# sizing study configuration without simulator options
+include = "signoff/kisma.limits.toml"
+
+[spice]

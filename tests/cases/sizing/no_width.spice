@@ -1,0 +1,5 @@
+* kisma__inv_1 with a device that has no width
+.subckt kisma__inv_1 A VGND VNB VPB VPWR Y
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt l=0.15
+XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.28 l=0.15
+.ends kisma__inv_1

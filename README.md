@@ -35,7 +35,9 @@ The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenRO
 | `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
-| `study/`          | sizing and comparison benches                              |
+| `snm/`            | noise margin tools; so far `nearest.py`, which finds the input nearest a gate's output from its netlist |
+| `study/`          | sizing study: DC sweeps, pair noise margins and FO4 energy per candidate |
+| `compare/`        | each cell against its nearest `sky130_fd_sc_hd` cell, both extracted |
 | `tests/`          | tcltest and pytest suites, with their inputs in `cases/`   |
 | `doc/`            | `datasheet.rst`, `design_review.rst`                       |
 
@@ -52,4 +54,5 @@ Everything under `build/` is generated. `make views` copies the LEF, Liberty and
 | `verilog` | `build/verilog/CELL.v`, with delays from the typical Liberty |
 | `views`   | committed LEF, Liberty and Verilog                    |
 | `block`   | `build/block/final.odb`, `final.def` and `final.gds`, the routed test block |
+| `compare` | `compare/results.csv` and `compare/kit_compare.md`, the kit comparison at tt_025C_0v40 and ss_n40C_0v40 |
 | `test`    | the built views and test block, unit tests, then `signoff run signoff/kisma.toml` |
