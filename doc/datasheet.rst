@@ -196,7 +196,7 @@ margin at fs grows with nFET width, and the pFET width hardly matters above
 widest that a row holds, and one pFET of 1.28 um. The table gives the
 switching point and the MEC noise margin of two inverters back to back,
 from ``$PYTHON_EXE study/sizing/dc_check.py kisma__inv_1`` at commit
-@COMMIT@ (``study/sizing/inv_1_check.md``), for the schematic and for the
+d3d5285 (``study/sizing/inv_1_check.md``), for the schematic and for the
 netlist that ``signoff extract`` writes. The figures are unchanged from
 the first run of this check at commit d747d77.
 
@@ -279,7 +279,7 @@ curve is a DC sweep of the gate with its nearest input switched and the
 other inputs at the non-controlling level. The study swept 1386 NAND3 and
 1716 NOR3 schematics over the families that the template can draw, fs
 and sf first, in ``$PYTHON_EXE study/sizing/dc_sizing.py kisma__nand3_1
-kisma__nor3_1`` at commit @COMMIT@ (``study/sizing/gates_dc.md``).
+kisma__nor3_1`` at commit d3d5285 (``study/sizing/gates_dc.md``).
 
 No sizing at the minimum length meets the rule. In the fs models a
 minimum-length pFET is much stronger than a longer one, so with 0.15 um
@@ -391,7 +391,7 @@ the other inputs at their non-controlling level. The energy is the charge
 drawn from the cell's own supply over one input cycle, times VDD, and the
 leakage is the mean static supply current over every input state. Areas
 are the LEF sizes. The table gives the figures of ``make compare`` at
-commit @COMMIT@ (``compare/kit_compare.md`` has every state and edge),
+commit d3d5285 (``compare/kit_compare.md`` has every state and edge),
 each as KISMA against kit.
 
 .. list-table::
@@ -757,7 +757,7 @@ first inverter.
 7.2 Results
 -----------
 
-The table gives the figures of ``make block`` at commit 46a1e6a. Cell
+The table gives the figures of ``make block`` at commit d3d5285. Cell
 area counts every cell except the fill cells.
 
 .. list-table::
@@ -771,17 +771,15 @@ area counts every cell except the fill cells.
    * - Core
      - 55.20 x 32.64 um
    * - Utilisation
-     - 34.6 %
+     - 37.9 %
    * - Signal wire length, 82 nets
-     - 389.7 um
+     - 585.5 um
    * - Detailed route violations
      - 0
    * - Cells with rails VGND, VPWR, VGND
-     - 212 of 212
+     - 209 of 209
    * - OpenROAD time
-     - 3.4 s
-   * - ``make block``, wall time
-     - 4.0 s
+     - 4.3 s
 
 The block holds the cells below.
 
@@ -792,36 +790,40 @@ The block holds the cells below.
    * - Cell
      - Count
    * - ``kisma__inv_1``
-     - 74
+     - 62
+   * - ``kisma__nand3_1``
+     - 6
+   * - ``kisma__nor3_1``
+     - 6
    * - ``kisma__tie_1``
      - 1
    * - ``kisma__tap_1``
      - 24
    * - ``kisma__fill_8``
-     - 41
+     - 35
    * - ``kisma__fill_4``
-     - 15
+     - 24
    * - ``kisma__fill_2``
-     - 26
+     - 20
    * - ``kisma__fill_1``
      - 31
 
 The wire length is the sum of ``report_wire_length`` over the signal nets.
 ``tests/test_block.py`` checks it against the routed segments of the DEF
 (within 1 %), the cell counts against the DEF's components, and the
-utilisation against the LEF sizes. In the full run of ``make test`` at the
-same commit, ``signoff`` ``routed`` passed in 11 s with no DRC violation in
-either deck and 224 devices matched in LVS.
+utilisation against the LEF sizes. In the full run of ``signoff`` at the
+same commit, ``routed`` passed with no DRC violation in either deck and
+260 devices matched in LVS.
 
 8 Build and Test Time
 =====================
 
-The whole CI run, ``bash .ci/run`` on a clean clone, builds the seven
+The whole CI run, ``bash .ci/run`` on a clean clone, builds the nine
 cells, extracts them, characterises them at three corners, writes their
 Verilog models, places and routes the test block, runs the tcltest and
 pytest suites and the tap spacing check, and ends with ``signoff run
 signoff/kisma.toml``. ``make`` runs one job per core. It was timed at
-commit 46a1e6a on the 8-core machine and again restricted to two cores.
+commit d3d5285 on the 8-core machine and again restricted to two cores.
 
 .. list-table::
    :header-rows: 1
@@ -831,12 +833,13 @@ commit 46a1e6a on the 8-core machine and again restricted to two cores.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 97
-     - 152
+     - 141
+     - 221
    * - ``bash .ci/run``, wall time
-     - 98
-     - 154
+     - 143
+     - 223
 
 The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
-sweep of section 4 is not part of CI. It holds 1,375 inverters per corner
-and took about 4 minutes on six cores, with about 2.6 GB per corner.
+studies of section 4 and ``make compare`` are not part of CI. The NAND3
+and NOR3 study took 22 minutes on four cores, most of it the fs and sf
+screen of 3102 schematics, and ``make compare`` takes 41 s.
