@@ -21,6 +21,8 @@ sys.dont_write_bytecode = True
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "snm"))
+from nearest import NetlistError, logical_lines, nearest_input  # noqa: E402
 CONFIG = ROOT / "signoff" / "kisma.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 TEMPLATE = HERE / "kit_compare.spice"
@@ -127,16 +129,6 @@ def pdk_path(relative):
 
 # ---- netlists --------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return [line.split("$")[0].strip() for line in lines]
-
-
 def read_netlist(path, cell, hint=""):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -177,15 +169,9 @@ def signal_inputs(ports, cell):
 
 
 def nearest_of(netlist, cell):
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
-    try:
-        from snm.nearest import nearest_input
-    except ImportError as error:
-        raise CompareError(f"cannot import snm/nearest.py: {error}")
     try:
         return nearest_input(pathlib.Path(netlist), cell)
-    except Exception as error:
+    except NetlistError as error:
         raise CompareError(f"{cell}: no input nearest the output: {error}")
 
 
