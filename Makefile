@@ -21,7 +21,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIG   := signoff/kisma.toml
 
 CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 \
-         kisma__inv_1 kisma__nand3_1 kisma__nor3_1
+         kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1
 
 # Liberty corners; the typical one gives the Verilog delays
 CORNERS := tt_025C_0v40 ss_n40C_0v40 ff_125C_0v40
@@ -138,7 +138,7 @@ block: build/block/final.gds
 
 # ------------------------------------------------------------ kit comparison
 # Both sides are compared on netlists that signoff extract writes
-COMPARE_CELLS := kisma__inv_1 kisma__nand3_1 kisma__nor3_1
+COMPARE_CELLS := kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1
 COMPARE_KIT   := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nor3_1
 
 build/extracted/.kit_stamp: $(CONFIG)

@@ -6,10 +6,11 @@
 #
 # The block holds CHAINS inverting chains of LENGTH stages from in[i] to
 # out[i], and one tie cell whose HI and LO each drive one more inverter.
-# Stage LENGTH/3 of each chain is a NAND3 with its other inputs on HI and
-# stage 2*LENGTH/3 a NOR3 with its other inputs on LO, and chain i enters
-# them on pin i mod 3. Tap and fill cells are placed by the flow. This
-# netlist stands in for the RTL until the flop exists.
+# Each chain enters through a Schmitt inverter. Stage LENGTH/3 of each
+# chain is a NAND3 with its other inputs on HI and stage 2*LENGTH/3 a
+# NOR3 with its other inputs on LO, and chain i enters them on pin i mod
+# 3. Tap and fill cells are placed by the flow. This netlist stands in
+# for the RTL until the flop exists.
 
 namespace eval block {}
 
@@ -62,6 +63,8 @@ proc block::stage {chain stage length in out} {
     } elseif {$length >= 3 && $stage == 2 * $length / 3} {
         set cell kisma__nor3_1
         set side tie_lo
+    } elseif {$stage == 0} {
+        return "kisma__stinv_1 $name (.A($in), .Y($out));"
     } else {
         return "kisma__inv_1 $name (.A($in), .Y($out));"
     }

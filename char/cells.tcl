@@ -9,6 +9,7 @@ namespace eval char {
         kisma__inv_1   {Y  "!A"}
         kisma__nand3_1 {Y  "!(A&B&C)"}
         kisma__nor3_1  {Y  "!(A|B|C)"}
+        kisma__stinv_1 {Y  "!A"}
         kisma__tie_1   {HI "1"  LO "0"}
     }
 }

@@ -37,6 +37,7 @@ PAIRS = {
     "kisma__inv_1":     ("sky130_fd_sc_hd__inv_1",   "inv"),
     "kisma__nand3_1":   ("sky130_fd_sc_hd__nand3_1", "nand"),
     "kisma__nor3_1":    ("sky130_fd_sc_hd__nor3_1",  "nor"),
+    "kisma__stinv_1":   ("sky130_fd_sc_hd__inv_1",   "schmitt"),
 }
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 OUTPUT = "Y"
@@ -50,6 +51,7 @@ FIRST_ESTIMATES = 40        # first half period in step-response estimates
 POINTS_PER_HALF = 400
 MAX_JOBS        = 4
 CHECK_RATIO     = 1.5       # hand checks agree within this factor
+NOT_APPLICABLE  = "not applicable"
 WEAK_GATE       = 0.5       # gate short of full drive for the slope, share of VDD
 OFF_RAIL        = 0.01      # output offset of the capacitance probe, share of VDD
 AC_FREQUENCY    = 1e3
@@ -330,7 +332,7 @@ def instance(name, cell, ports, nodes):
 
 
 def side_level(function, sides, high_node):
-    if function == "inv":
+    if function in ("inv", "schmitt"):
         if sides:
             raise CompareError(f"an inverter has side inputs {' '.join(sides)}")
         return None
@@ -349,30 +351,67 @@ def check_state(function, inputs):
 
 
 def solo_devices(devices, function, inputs):
+    """Off devices of the check state that join a rail to a node held at the other rail.
+
+    Node levels come from the on devices at switch level, with the output
+    at the level that the function gives, so that a Schmitt cell's
+    feedback devices, gated by the output, are read as on or off too.
+    """
     state, kind, level = check_state(function, inputs)
-    output_node = "solo_vdd" if level == "high" else "0"
-    rails = {"VPWR": "solo_vdd", "VPB": "solo_vdd", "VGND": "0", "VNB": "0"}
-    lines = []
+    levels = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0} | state
+    levels[OUTPUT] = 1 if level == "high" else 0
+    rails = {"VPWR": "solo_vdd", "VGND": "0"}
+    fets = []
     for words in devices:
         model = next((word for word in words[1:] if "fet" in word.lower()), "")
-        if kind not in model.lower() or OUTPUT not in (words[1], words[3]):
+        drain, gate, source, body = words[1:5]
+        if gate not in levels:
+            raise CompareError(f"{words[0]} is driven by inner net {gate}")
+        on = levels[gate] == (1 if "nfet" in model.lower() else 0)
+        fets.append((words, on))
+
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for words, on in fets:
+        if on:
+            parent[find(words[1])] = find(words[3])
+    held = {}
+    for rail in rails:
+        held.setdefault(find(rail), set()).add(rail)
+    if any(len(found) > 1 for found in held.values()):
+        raise CompareError(f"the on devices join VPWR to VGND in state {state_label(state)}")
+
+    lines = []
+    for words, on in fets:
+        if on:
             continue
-        nodes = []
-        for position, net in enumerate(words[1:5]):
-            if position == 1:
-                if net not in inputs:
-                    raise CompareError(f"{words[0]} is driven by inner net {net}")
-                nodes.append("solo_gate")
-            elif net == OUTPUT:
-                nodes.append(output_node)
-            elif net in rails:
-                nodes.append(rails[net])
-            else:
-                raise CompareError(f"{words[0]} joins {OUTPUT} to inner net {net}, so the off "
-                                   "network is not parallel and the leakage check cannot run")
-        lines.append(f"{words[0]}_solo {' '.join(nodes)} {' '.join(words[5:])}")
+        drain, gate, source, body = words[1:5]
+        for rail, other in ((drain, source), (source, drain)):
+            if rail not in rails:
+                continue
+            other_rail = held.get(find(other), {None}).copy().pop()
+            if other_rail == rail:
+                break
+            if other_rail is None:
+                raise CompareError(f"{words[0]} joins {rail} to {other}, which no on device holds "
+                                   "at a rail, so the off network is not parallel and the "
+                                   "leakage check cannot run")
+            nodes = {rail: rails[rail], other: rails[other_rail]}
+            gate_node = "solo_gate" if gate in inputs else rails["VPWR" if levels[gate] else "VGND"]
+            body_node = rails["VPWR" if levels[body] else "VGND"]
+            lines.append(f"{words[0]}_solo {nodes[drain]} {gate_node} {nodes[source]} {body_node} "
+                         f"{' '.join(words[5:])}")
+            break
     if not lines:
-        raise CompareError(f"no {kind} device with a diffusion on {OUTPUT}")
+        raise CompareError(f"no off device joins a rail to a node held at the other rail "
+                           f"in state {state_label(state)}")
     return lines, state_label(state), kind
 
 
@@ -564,6 +603,7 @@ def characterise(cell, function, corner, options, work, hint=""):
         raise CompareError(f"{cell}: the nearest input {nearest} is not an input port")
     sides = [pin for pin in inputs if pin != nearest]
     side_bit = 1 if function == "nand" else 0
+    schmitt = function == "schmitt"
     deck = write_deck(cell, netlist, ports, devices, inputs, nearest, function, corner, options)
     folder = pathlib.Path(work) / corner["name"] / cell
 
@@ -587,15 +627,20 @@ def characterise(cell, function, corner, options, work, hint=""):
         c_in = sum(need(probe, ["c_in_0", "c_in_1"], where)) / 2
 
         # pull-down and pull-up currents
+        # A Schmitt cell's feedback devices conduct into the rails, so its
+        # currents are read at the held output, and with the gate at VDD/2
+        # both of its networks conduct, so it has no slope and no delay check.
         weak = WEAK_GATE * vdd
         points = {"mid":   (vdd, vdd / 2, 0, vdd / 2),
-                  "start": (vdd, vdd, 0, 0),
-                  "weak":  (vdd - weak, vdd / 2, weak, vdd / 2)}
+                  "start": (vdd, vdd, 0, 0)}
+        if not schmitt:
+            points["weak"] = (vdd - weak, vdd / 2, weak, vdd / 2)
+        read = ("-i(vdown_out)", "i(vup_out)") if schmitt else ("i(vdown_gnd)", "-i(vup_vdd)")
         for name, (down_in, down_out, up_in, up_out) in points.items():
             probe |= session.run([
                 f"alter vdown_in dc = {down_in:.6g}", f"alter vdown_out dc = {down_out:.6g}",
                 f"alter vup_in dc = {up_in:.6g}", f"alter vup_out dc = {up_out:.6g}",
-                "op", f"let i_down_{name} = i(vdown_gnd)", f"let i_up_{name} = -i(vup_vdd)",
+                "op", f"let i_down_{name} = {read[0]}", f"let i_up_{name} = {read[1]}",
                 "let solo_leak = -i(vsolo)",
                 f"print i_down_{name}", f"print i_up_{name}", "print solo_leak", "destroy all"])
         currents = {name: need(probe, [f"i_down_{name}", f"i_up_{name}"], where)
@@ -605,8 +650,12 @@ def characterise(cell, function, corner, options, work, hint=""):
                                f"(C {c_self:g} F and {c_in:g} F, I {currents} A)")
         i_down = (currents["mid"][0] + currents["start"][0]) / 2
         i_up = (currents["mid"][1] + currents["start"][1]) / 2
-        slope_down = gate_slope(currents["mid"][0], currents["weak"][0], weak, f"{where} pull-down")
-        slope_up = gate_slope(currents["mid"][1], currents["weak"][1], weak, f"{where} pull-up")
+        slope_down = slope_up = None
+        if not schmitt:
+            slope_down = gate_slope(currents["mid"][0], currents["weak"][0], weak,
+                                    f"{where} pull-down")
+            slope_up = gate_slope(currents["mid"][1], currents["weak"][1], weak,
+                                  f"{where} pull-up")
         solo_leak = need(probe, ["solo_leak"], where)[0]
 
         # leakage per input state
@@ -656,8 +705,11 @@ def characterise(cell, function, corner, options, work, hint=""):
     # hand checks
     c_fall = abs(q_load_fall) / vdd + c_self
     c_rise = abs(q_load_rise) / vdd + c_self
-    fall_estimate = edge_estimate(c_fall * vdd / 2, i_down, slope_down, slew_in_rise, vdd)
-    rise_estimate = edge_estimate(c_rise * vdd / 2, i_up, slope_up, slew_in_fall, vdd)
+    fall_estimate = rise_estimate = NOT_APPLICABLE
+    if not schmitt:
+        fall_estimate = 1e9 * edge_estimate(c_fall * vdd / 2, i_down, slope_down, slew_in_rise,
+                                            vdd)
+        rise_estimate = 1e9 * edge_estimate(c_rise * vdd / 2, i_up, slope_up, slew_in_fall, vdd)
     dynamic = (abs(q_load_rise) + c_self * vdd) * vdd
     _, check_label, _ = solo_devices(devices, function, inputs)
 
@@ -676,10 +728,10 @@ def characterise(cell, function, corner, options, work, hint=""):
         ("c_load_fall",           "fF",  abs(q_load_fall) / vdd * 1e15),
         ("i_down",                "nA",  i_down * 1e9),
         ("i_up",                  "nA",  i_up * 1e9),
-        ("slope_down",            "mV",  slope_down * 1e3),
-        ("slope_up",              "mV",  slope_up * 1e3),
-        ("check_fall_estimate",   "ns",  fall_estimate * 1e9),
-        ("check_rise_estimate",   "ns",  rise_estimate * 1e9),
+        ("slope_down",            "mV",  NOT_APPLICABLE if schmitt else slope_down * 1e3),
+        ("slope_up",              "mV",  NOT_APPLICABLE if schmitt else slope_up * 1e3),
+        ("check_fall_estimate",   "ns",  fall_estimate),
+        ("check_rise_estimate",   "ns",  rise_estimate),
         ("check_energy_dynamic",  "fJ",  dynamic * 1e15),
         ("energy_leakage",        "fJ",  leak_share * 1e15),
         ("check_energy_estimate", "fJ",  (dynamic + leak_share) * 1e15),
@@ -694,13 +746,17 @@ def characterise(cell, function, corner, options, work, hint=""):
 
 def check_pairs(figures, details):
     detail = {quantity: value for quantity, _, value in details}
-    return {
+    pairs = {
         "fall delay": (figures["delay_fall"] * 1e9, detail["check_fall_estimate"]),
         "rise delay": (figures["delay_rise"] * 1e9, detail["check_rise_estimate"]),
         "energy":     (figures["energy"] * 1e15, detail["check_energy_estimate"]),
         "leakage":    (figures[f"leakage_{detail['check_leakage_state']}"] * 1e12,
                        detail["check_leakage_solo"]),
     }
+    # A leakage that the simulator floor sets has nothing to check
+    if detail["check_leakage_state"] in str(detail["leakage_unresolved"]).split():
+        del pairs["leakage"]
+    return {name: pair for name, pair in pairs.items() if pair[1] != NOT_APPLICABLE}
 
 
 # ======================================================================
@@ -881,7 +937,7 @@ def write_report(path, rows, details, corners, options):
     lines += table_lines(
         ["Cell", "Kit cell", "Switched input (KISMA)", "Switched input (kit)", "Side inputs at"],
         [(cell, PAIRS[cell][0], nearest(cell), nearest(PAIRS[cell][0]),
-          {"inv": "none", "nand": "VDD", "nor": "0"}[PAIRS[cell][1]]) for cell in pairs])
+          {"inv": "none", "schmitt": "none", "nand": "VDD", "nor": "0"}[PAIRS[cell][1]]) for cell in pairs])
     lines += ["", "The corners are taken from `signoff/kisma.limits.toml`.", ""]
     lines += table_lines(["Corner", "Process", "Temperature (C)", "VDD (V)"],
                          [(name, corners[name]["process"], corners[name]["temp"],
@@ -964,7 +1020,10 @@ def write_report(path, rows, details, corners, options):
               "from the same copy with its gate at VDD/2, so the ramp takes tau = S / (0.8 VDD "
               "/ t_in) to add S. The delay estimate is t_full - tau + step when the step "
               "response is longer than tau, and t_full + tau ln(step / tau) when the input is "
-              "the slower.", ""]
+              "the slower. A Schmitt cell has no delay estimate: it switches at its trip point "
+              "rather than at VDD/2, and with its gate at VDD/2 both of its networks conduct. "
+              "Its currents are read at the held output, because its feedback devices "
+              "conduct into the rails.", ""]
 
     def delay_row(side_cell, corner):
         fall = figure_value(side_cell, corner, "delay_fall")
@@ -1004,37 +1063,65 @@ def write_report(path, rows, details, corners, options):
               "the level that turns the series network on (high for INV and NAND, low for NOR), "
               "so each device of the parallel network is off with the full supply across it. "
               "Those devices are copied from the extracted netlist and biased alone, with the "
-              "gate, drain, source and body at the levels that they have in the cell.", ""]
+              "gate, drain, source and body at the levels that they have in the cell. In a "
+              "Schmitt cell the feedback devices hold the middle of each stack at a rail, so "
+              "the rail-side device of the off stack and the off feedback device carry the "
+              "leakage. A state whose leakage is set by gmin (section "
+              f"{section - 1}) is not checked, and its ratio is left blank.", ""]
+
+    def leakage_ratio(side_cell, corner):
+        state = value(side_cell, corner, "check_leakage_state")
+        if state in str(value(side_cell, corner, "leakage_unresolved")).split():
+            return "set by gmin"
+        return ratio(figure_value(side_cell, corner, f"leakage_{state}"),
+                     value(side_cell, corner, "check_leakage_solo"))
+
     lines += table_lines(
         ["Cell", "Corner", "State", "Devices alone (pA)", "Cell (pA)", "Ratio"],
         [(side_cell, corner, value(side_cell, corner, "check_leakage_state"),
           value(side_cell, corner, "check_leakage_solo"),
           figure_value(side_cell, corner,
                        f"leakage_{value(side_cell, corner, 'check_leakage_state')}"),
-          ratio(figure_value(side_cell, corner,
-                             f"leakage_{value(side_cell, corner, 'check_leakage_state')}"),
-                value(side_cell, corner, "check_leakage_solo")))
+          leakage_ratio(side_cell, corner))
          for side_cell, corner in sides], right=(3, 4, 5))
     section += 1
 
     commands = {}
     for side_cell, corner in sides:
-        commands.setdefault(value(side_cell, corner, "command"), []).append(
-            f"{side_cell} at {corner}")
+        run = (value(side_cell, corner, "command"),
+               value(side_cell, corner, "commit") or "not recorded")
+        commands.setdefault(run, []).append(f"{side_cell} at {corner}")
     lines += ["", f"## {section}. Reproduction", "",
               "The figures come from the commands below, run from the project root on the "
-              "extracted netlists of the same commit (commit: lead fills in). The kit cells' "
+              "extracted netlists of the commit listed with each command. A commit ending in "
+              "-dirty was a tree with uncommitted changes, and runs made before the tool "
+              "recorded the commit show it as not recorded. The kit cells' "
               "netlists are written by `signoff extract signoff/kisma.toml KIT_CELL`, or by the "
               "tool itself when it is given `--extract-kit`. Each run keeps its deck, command "
               "transcript and ngspice log in a folder of its own under the work folder.", ""]
-    lines += table_lines(["Command", "Runs"],
-                         [(f"`{command}`", ", ".join(runs)) for command, runs in commands.items()])
+    lines += table_lines(["Command", "Commit", "Runs"],
+                         [(f"`{command}`", commit, ", ".join(runs))
+                          for (command, commit), runs in commands.items()])
     path.write_text("\n".join(lines) + "\n")
 
 
 # ======================================================================
 # main
 # ======================================================================
+
+def git_commit(root=ROOT):
+    """Commit of the work tree at root, with -dirty when tracked files differ from it."""
+    try:
+        run = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                             cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise CompareError(f"cannot run git for the report's commit: {error}")
+    commit = run.stdout.strip()
+    if run.returncode != 0 or not commit:
+        reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else "no output"
+        raise CompareError(f"git gives no commit for {root}, so no report is written ({reason})")
+    return commit
+
 
 def extract_kit(cells):
     command = ["signoff", "extract", "signoff/kisma.toml"] + cells
@@ -1087,6 +1174,7 @@ def main(argv=None):
     try:
         if not 1 <= args.jobs <= MAX_JOBS:
             raise CompareError(f"--jobs must be 1 to {MAX_JOBS}")
+        commit = git_commit()
         options, corners = load_config(args.config)
         chosen = [corner_of(corners, name) for name in args.corners or DEFAULT_CORNERS]
         sides = plan(args.cells, args.side)
@@ -1113,7 +1201,7 @@ def main(argv=None):
                     failures.append(f"{side_cell} at {corner}: {error}")
                     continue
                 figures["area"] = areas[side_cell]
-                details.append(("command", "", command))
+                details += [("command", "", command), ("commit", "", commit)]
                 found = {quantity: value for quantity, _, value in details}
                 print(f"{side_cell:26s} {corner:14s} {found['wall']:6.1f} s  "
                       f"{found['transients']} transients, half period "

@@ -107,9 +107,14 @@ def read_subckt(source, cell):
 
 
 # ------------------------------------------------------------ topology
+# A Schmitt cell's feedback devices put each rail on both kinds of
+# diffusion, so the rails are never taken for the output.
+RAILS = ("VGND", "VPWR")
+
+
 def output_net(ports, devices, cell):
-    both = [port for port in ports
-            if {d["kind"] for d in devices if port in (d["drain"], d["source"])} == {"n", "p"}]
+    both = [port for port in ports if port not in RAILS
+            and {d["kind"] for d in devices if port in (d["drain"], d["source"])} == {"n", "p"}]
     if len(both) != 1:
         raise NetlistError(f"{cell}: {len(both)} ports join nFET and pFET diffusions "
                            f"({' '.join(both) or 'none'}), expected one output")
@@ -131,10 +136,10 @@ def nearest_input(source, cell):
         if other not in ports:
             stacked.setdefault(device["kind"], set()).add(device["gate"])
 
-    if len(stacked) > 1:
-        raise NetlistError(f"{cell}: both networks have a series stack on {output}")
+    # Both networks of a Schmitt cell have a stack on the output, and
+    # both stacks must be driven by the same input
     if stacked:
-        gates = next(iter(stacked.values()))
+        gates = set().union(*stacked.values())
     else:
         # no stack on either side, as in an inverter
         gates = set().union(*on_output.values())

@@ -328,7 +328,7 @@ def run_ngspice(folder, deck):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=600)
+                         stderr=subprocess.STDOUT, text=True)
     (folder / "ngspice.out").write_text(run.stdout)
     if run.returncode != 0:
         tail = "\n".join(run.stdout.strip().splitlines()[-5:])

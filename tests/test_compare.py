@@ -184,6 +184,17 @@ def test_solo_devices_of_a_nor():
         ["X5_solo", "0", "solo_gate", "solo_vdd", "0"]]
 
 
+def test_solo_devices_of_a_schmitt_inverter():
+    # With A high the feedback pFET holds pmid low and the stack holds nmid
+    # low, so the leakage runs through the rail-side pFET and the feedback nFET
+    _, devices = kit_compare.read_netlist(CASES / "schmitt.spice", "nokit_stinv_1")
+    lines, label, kind = kit_compare.solo_devices(devices, "inv", ["A"])
+    assert (label, kind) == ("A1", "pfet")
+    assert [line.split()[:5] for line in lines] == [
+        ["X2_solo", "solo_vdd", "0", "0", "0"],
+        ["X3_solo", "0", "solo_gate", "solo_vdd", "solo_vdd"]]
+
+
 def test_solo_devices_refuse_a_stack():
     _, devices = kit_compare.read_netlist(CASES / "stacked.spice", "nokit_nand2_1")
     with pytest.raises(CompareError, match="not parallel"):
@@ -279,3 +290,33 @@ def test_unknown_corner_fails():
     _, corners = kit_compare.load_config(kit_compare.CONFIG)
     with pytest.raises(CompareError, match="unknown corner"):
         kit_compare.corner_of(corners, "xx_025C_0v40")
+
+
+# ------------------------------------------------------------ checks that apply
+def check_details(state="A1", unresolved="none", fall=100.0):
+    return [("check_fall_estimate", "ns", fall), ("check_rise_estimate", "ns", 110.0),
+            ("check_energy_estimate", "fJ", 2.0), ("check_leakage_state", "", state),
+            ("check_leakage_solo", "pA", 3.0), ("leakage_unresolved", "", unresolved)]
+
+
+CHECK_FIGURES = {"delay_fall": 1e-7, "delay_rise": 1.1e-7, "energy": 2e-15,
+                 "leakage_A0": 1e-12, "leakage_A1": 3e-12}
+
+
+def test_every_check_applies_to_a_resolved_gate():
+    pairs = kit_compare.check_pairs(CHECK_FIGURES, check_details())
+    assert sorted(pairs) == ["energy", "fall delay", "leakage", "rise delay"]
+    assert pairs["leakage"] == pytest.approx((3.0, 3.0))
+
+
+def test_leakage_set_by_gmin_is_not_checked():
+    # only the check state counts: another state at the floor leaves the check in
+    assert "leakage" in kit_compare.check_pairs(CHECK_FIGURES, check_details(unresolved="A0"))
+    pairs = kit_compare.check_pairs(CHECK_FIGURES, check_details(unresolved="A0 A1 mean"))
+    assert "leakage" not in pairs and "energy" in pairs
+
+
+def test_schmitt_delay_has_no_estimate():
+    pairs = kit_compare.check_pairs(CHECK_FIGURES,
+                                    check_details(fall=kit_compare.NOT_APPLICABLE))
+    assert "fall delay" not in pairs and "rise delay" in pairs

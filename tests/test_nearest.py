@@ -14,7 +14,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "snm"))
 import nearest  # noqa: E402
 
-STACKED = ["kisma__nand3_1", "kisma__nor3_1"]
+STACKED = ["kisma__nand3_1", "kisma__nor3_1", "kisma__stinv_1"]
 
 
 def schematic(cell):
@@ -74,6 +74,7 @@ def test_text_is_read_as_a_netlist():
 # ------------------------------------------------------------ refused netlists
 @pytest.mark.parametrize("case, cell, message", [
     ("nand3_split_stacks", "nand3_split", "not one input"),
+    ("stinv_two_inputs", "stinv_two", "gates A B, not one input"),
     ("two_outputs", "pair", "2 ports join"),
     ("unclosed", "kisma__inv_1", "not closed"),
     ("garbled_device", "kisma__inv_1", "four terminals"),

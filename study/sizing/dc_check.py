@@ -26,7 +26,6 @@ MIN_FRACTION_FIGURE = {"kisma__inv_1": "inv_inv", gates.NAND3: "nand3_nand3",
 SIZING_REPORT = {"kisma__inv_1": "inv_1_dc.md", gates.NAND3: "gates_dc.md",
                  gates.NOR3: "gates_dc.md"}
 SEARCH_TOLERANCE_MV = 0.5
-COMMIT = "(commit: lead fills in)"
 
 
 def short_name(cell):
@@ -147,7 +146,8 @@ def sizes(fingers):
     return sorted((finger[5], finger[6], finger[7]) for finger in fingers)
 
 
-def write_report(path, cell, entries, results, walls, corners, low_supply, minimum, jobs, command):
+def write_report(path, cell, entries, results, walls, corners, low_supply, minimum, jobs, command,
+                 commit):
     schematic, extracted = entries
     drawn = gates.read_devices(schematic.text, schematic.name)
     drawn_extracted = gates.read_devices(extracted.text, extracted.name)
@@ -227,7 +227,7 @@ def write_report(path, cell, entries, results, walls, corners, low_supply, minim
         f"the sizing sweep, and the run stops if a direct square search differs from it by "
         f"more than {SEARCH_TOLERANCE_MV} mV.",
         "",
-        f"The figures were produced by `{command}` {COMMIT}.",
+        f"The figures were produced by `{command}` (commit {commit}).",
     ]
     path.write_text("\n".join(lines) + "\n")
 
@@ -235,6 +235,7 @@ def write_report(path, cell, entries, results, walls, corners, low_supply, minim
 # ---- main ------------------------------------------------------------------
 
 def check(args, argv):
+    commit = spice.git_commit()
     options = spice.spice_options(args.config)
     corners = spice.corners(args.config)
     work = pathlib.Path(args.work)
@@ -272,7 +273,7 @@ def check(args, argv):
     for cell, (entries, minimum, low_supply) in plans.items():
         write_report(pathlib.Path(args.out) / f"{short_name(cell)}_check.md", cell, entries,
                      results[cell], walls[cell], corners, low_supply, minimum,
-                     min(args.jobs, dc_sizing.MAX_JOBS), command)
+                     min(args.jobs, dc_sizing.MAX_JOBS), command, commit)
 
 
 def main(argv=None):

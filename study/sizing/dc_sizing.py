@@ -31,7 +31,6 @@ NFET, PFET, LENGTH = gates.NFET, gates.PFET, gates.LENGTH
 MAX_JOBS = 4
 STEPS = 400
 SEARCH_TOLERANCE_MV = 0.5
-COMMIT = "(commit: lead fills in)"
 
 
 def command_line(argv):
@@ -208,7 +207,7 @@ def write_short_csv(path, results, worst, chosen, labels, corners):
 
 
 def write_summary(path, results, chosen, worst, walls, steps, count, drawn, corners, low_supply,
-                  minimum, jobs, command):
+                  minimum, jobs, command, commit):
     wn, wp, wp_fingers = chosen
     drawn_n, drawn_p = drawn
     drawn_pfet = " and ".join(f"{w:g}" for w in drawn_p)
@@ -302,12 +301,13 @@ def write_summary(path, results, chosen, worst, walls, steps, count, drawn, corn
         lines.append(f"| {label:7s} | {walls[label]:13.0f} |")
     lines += [
         "",
-        f"The figures were produced by `{command}` {COMMIT}.",
+        f"The figures were produced by `{command}` (commit {commit}).",
     ]
     path.write_text("\n".join(lines) + "\n")
 
 
 def inverter_study(args, argv):
+    commit = spice.git_commit()
     options = spice.spice_options(args.config)
     corners = spice.corners(args.config)
     minimum = spice.pair_limit(["inv_inv"], args.config)
@@ -345,7 +345,7 @@ def inverter_study(args, argv):
     write_short_csv(out / "inv_1_dc.csv", results, worst, chosen, labels, corners)
     write_summary(out / "inv_1_dc.md", results, chosen, worst, walls,
                   (args.wn_step, args.wp_step), len(sizes), drawn_size(), corners, low_supply,
-                  minimum, min(args.jobs, MAX_JOBS), command_line(argv))
+                  minimum, min(args.jobs, MAX_JOBS), command_line(argv), commit)
     print(f"chosen wn_finger {chosen[0]:.3f} wp {chosen[1]:.3f} x{chosen[2]}"
           f"  worst-corner MEC {worst[chosen]:.2f} mV")
 
@@ -771,6 +771,7 @@ def write_gate_csv(path, listed, labels):
 
 
 def gate_study(args, argv):
+    commit = spice.git_commit()
     study = Study(args)
     start = time.time()
     print(f"{len(study.nands)} NAND3 and {len(study.nors)} NOR3 candidates, "
@@ -886,7 +887,7 @@ def gate_study(args, argv):
                        bound=bound, four_bound=four_bound,
                        best_four=best_four, four_met=four_met, fronts=fronts, rows=rows,
                        stretch=stretch, stretch_rows=stretch_rows, energy=energy, walls=walls,
-                       command=command_line(argv))
+                       command=command_line(argv), commit=commit)
     print(f"chosen {chosen['name']}, {chosen['width']:.3f} um, worst MEC "
           f"{worst(chosen)[0]:.2f} mV, {'meets' if met else 'does not meet'} the rule")
     print(f"total wall {time.time() - start:.1f} s")

@@ -10,7 +10,6 @@ import fo4
 import gates
 from spice import StudyError
 
-COMMIT = "(commit: lead fills in)"
 SHORT = {gates.NAND3: "NAND3", gates.NOR3: "NOR3"}
 
 
@@ -82,7 +81,7 @@ def check_figures(path):
 
 
 def write(path, study, rule, chosen, met, bound, best_four, four_met, four_bound, fronts, rows,
-          stretch, stretch_rows, energy, walls, command):
+          stretch, stretch_rows, energy, walls, command, commit):
     PAIR_NAMES, SCREEN, RESERVE_MV, worst, chunk = rule
 
     labels = study.labels
@@ -440,7 +439,7 @@ def write(path, study, rule, chosen, met, bound, best_four, four_met, four_bound
         f"| FO4 energy, {run['runs']} session(s) | {walls['fo4']:.0f} |",
         f"| total | {walls['total']:.0f} |",
         "",
-        f"The figures were produced by `{command}` {COMMIT}, and `gates_dc.csv` "
+        f"The figures were produced by `{command}` (commit {commit}), and `gates_dc.csv` "
         "holds every listed candidate with the MEC of its own pair (self), its pair with "
         "kisma__inv_1 (inv) and its pair with the named partner (cross) at every corner.",
     ]

@@ -124,16 +124,36 @@ def model_library():
     return str(path)
 
 
+def git_commit(root=ROOT):
+    """Commit of the work tree at root, with -dirty when tracked files differ from it."""
+    try:
+        run = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                             cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise StudyError(f"cannot run git for the report's commit: {error}") from None
+    commit = run.stdout.strip()
+    if run.returncode != 0 or not commit:
+        reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else "no output"
+        raise StudyError(f"git gives no commit for {root}, so no report is written ({reason})")
+    return commit
+
+
 # ---- ngspice ---------------------------------------------------------------
 
-def run_ngspice(folder, deck_text, raw_name="dc.raw"):
-    """Run one deck in its own folder on one thread; returns (wall s, log text)."""
+def run_ngspice(folder, deck_text, raw_name="dc.raw", spiceinit=SPICEINIT, outputs=(),
+                failures=None):
+    """Run one deck in its own folder on one thread; returns (wall s, log text).
+
+    outputs are files the deck must write, removed first. failures, given
+    the log text, returns its failure lines; by default every FAILURE line.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / raw_name if raw_name else None
-    if raw:
-        raw.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    expected = ([raw] if raw else []) + [folder / name for name in outputs]
+    for path in expected:
+        path.unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "deck.spice").write_text(deck_text)
 
     start = time.time()
@@ -144,11 +164,13 @@ def run_ngspice(folder, deck_text, raw_name="dc.raw"):
     text = (folder / "ngspice.log").read_text()
     if run.returncode != 0:
         raise StudyError(f"ngspice exited with {run.returncode}, see {folder / 'ngspice.log'}")
-    failures = [line for line in text.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise StudyError(f"ngspice reported '{failures[0].strip()}', see {folder / 'ngspice.log'}")
-    if raw and not raw.is_file():
-        raise StudyError(f"ngspice wrote no {raw}")
+    found = failures(text) if failures else [line.strip() for line in text.splitlines()
+                                              if FAILURE.search(line)]
+    if found:
+        raise StudyError(f"ngspice reported '{found[0]}', see {folder / 'ngspice.log'}")
+    missing = [path.name for path in expected if not path.is_file()]
+    if missing:
+        raise StudyError(f"ngspice wrote no {', '.join(missing[:3])} in {folder}")
     return wall, text
 
 

@@ -15,6 +15,7 @@ The cell under test is driven on its switched input by a copy of itself, which a
 | kisma__inv_1 | sky130_fd_sc_hd__inv_1 | A | A | none |
 | kisma__nand3_1 | sky130_fd_sc_hd__nand3_1 | A | A | VDD |
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | A | C | 0 |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | A | A | none |
 
 The corners are taken from `signoff/kisma.limits.toml`.
 
@@ -80,6 +81,14 @@ The figures at tt_025C_0v40 are given below. A blank value has not been run, and
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | leakage_A1B1C0 | pA | 1.032 | 0.00139 | kit |   |
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | leakage_A1B1C1 | pA | 0.6441 | 0.001065 | kit |   |
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | area | um2 | 12.51 | 5.005 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay | ns | 2069 | 1.643e+04 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay_rise | ns | 1635 | 1.643e+04 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay_fall | ns | 2069 | 9798 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | energy | fJ | 2.802 | 1.42 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_mean | pA | 2.6 | 0.01137 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_A0 | pA | 2.724 | 0.02107 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_A1 | pA | 2.477 | 0.001681 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | area | um2 | 12.51 | 3.754 | kit |   |
 
 ## 3. Results at ss_n40C_0v40
 
@@ -123,6 +132,14 @@ The figures at ss_n40C_0v40 are given below. A blank value has not been run, and
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | leakage_A1B1C0 | pA | 9.368e-05 | 6.592e-05 | kit | both set by gmin |
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | leakage_A1B1C1 | pA | 7.98e-05 | 4.337e-05 | kit | both set by gmin |
 | kisma__nor3_1 | sky130_fd_sc_hd__nor3_1 | area | um2 | 12.51 | 5.005 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay | ns | 5.073e+05 | 1.869e+08 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay_rise | ns | 3.9e+05 | 1.869e+08 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | delay_fall | ns | 5.073e+05 | 3.8e+07 | kisma |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | energy | fJ | 2.359 | 1.459 | kit |   |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_mean | pA | 0.0003399 | 4.597e-05 | kit | both set by gmin |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_A0 | pA | 0.0003443 | 5.204e-05 | kit | both set by gmin |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | leakage_A1 | pA | 0.0003355 | 3.99e-05 | kit | both set by gmin |
+| kisma__stinv_1 | sky130_fd_sc_hd__inv_1 | area | um2 | 12.51 | 3.754 | kit |   |
 
 ## 4. Runs
 
@@ -130,18 +147,22 @@ The half period, the 10 % to 90 % transition times at the input and output of th
 
 | Cell | Corner | Half period (us) | Transients | Input rise (ns) | Input fall (ns) | Output rise (ns) | Output fall (ns) | Leakage share (fJ) | Mean leakage (pA) | At gmin/100 (pA) | Wall (s) |
 |------|--------|-----------------:|-----------:|----------------:|----------------:|-----------------:|-----------------:|-------------------:|------------------:|-----------------:|---------:|
-| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 9.724 |
-| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 10.66 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 10.06 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 8.859 |
-| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 13.34 |
-| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 11.9 |
-| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 12.35 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 12.84 |
-| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 10.96 |
-| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 11.91 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 12.32 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 14.85 |
+| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 10.4 |
+| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 12.3 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 11.32 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 12.35 |
+| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 12.4 |
+| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 14.4 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 13.63 |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 16.99 |
+| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 14.11 |
+| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 14.77 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 14.29 |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 16.81 |
+| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 14 |
+| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 14.59 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 11.32 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 12.35 |
 
 ## 5. Hand Checks
 
@@ -149,14 +170,14 @@ Each kind of figure is compared with an estimate built from the probes of the sa
 
 ### 5.1 Delay
 
-The step response is C x VDD/2 / I. C is the charge that the four loads take over the output edge, divided by VDD, plus Cout. I is the mean current of a spare copy with its output held at its starting rail and at VDD/2 and its inputs in the final FO4 state, read in its own ground pin (fall) or supply pin (rise). The input is taken as a linear ramp with the simulated 10 % to 90 % time t_in, which reaches the rail t_full = 0.625 t_in after its 50 % crossing. The device's current grows by e for every S of gate voltage, where S is found from the same copy with its gate at VDD/2, so the ramp takes tau = S / (0.8 VDD / t_in) to add S. The delay estimate is t_full - tau + step when the step response is longer than tau, and t_full + tau ln(step / tau) when the input is the slower.
+The step response is C x VDD/2 / I. C is the charge that the four loads take over the output edge, divided by VDD, plus Cout. I is the mean current of a spare copy with its output held at its starting rail and at VDD/2 and its inputs in the final FO4 state, read in its own ground pin (fall) or supply pin (rise). The input is taken as a linear ramp with the simulated 10 % to 90 % time t_in, which reaches the rail t_full = 0.625 t_in after its 50 % crossing. The device's current grows by e for every S of gate voltage, where S is found from the same copy with its gate at VDD/2, so the ramp takes tau = S / (0.8 VDD / t_in) to add S. The delay estimate is t_full - tau + step when the step response is longer than tau, and t_full + tau ln(step / tau) when the input is the slower. A Schmitt cell has no delay estimate: it switches at its trip point rather than at VDD/2, and with its gate at VDD/2 both of its networks conduct. Its currents are read at the held output, because its feedback devices conduct into the rails.
 
 | Cell | Corner | C load (fF) | Cout (fF) | I down (nA) | I up (nA) | S down (mV) | S up (mV) | Fall est. (ns) | Fall sim. (ns) | Ratio | Rise est. (ns) | Rise sim. (ns) | Ratio |
 |------|--------|------------:|----------:|------------:|----------:|------------:|----------:|---------------:|---------------:|------:|---------------:|---------------:|------:|
 | kisma__inv_1 | tt_025C_0v40 | 15.22 | 3.05 | 14.68 | 8.817 | 39.92 | 62.95 | 381.3 | 411 | 1.08 | 481 | 455.8 | 0.95 |
 | kisma__inv_1 | ss_n40C_0v40 | 14.59 | 2.887 | 0.1105 | 0.04179 | 30.53 | 34.73 | 6.226e+04 | 7.278e+04 | 1.17 | 9.442e+04 | 8.895e+04 | 0.94 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | 37.15 | 34.49 | 8317 | 9798 | 1.18 | 1.767e+04 | 1.643e+04 | 0.93 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.531e-06 | 28.45 | 26.16 | 3.754e+07 | 3.8e+07 | 1.01 | 1.825e+08 | 1.869e+08 | 1.02 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | not applicable | not applicable | not applicable | 9798 |   | not applicable | 1.643e+04 |   |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.548e-06 | not applicable | not applicable | not applicable | 3.8e+07 |   | not applicable | 1.869e+08 |   |
 | kisma__nand3_1 | tt_025C_0v40 | 5.95 | 1.962 | 0.9472 | 0.6785 | 53.65 | 53.16 | 2364 | 2190 | 0.93 | 2837 | 2682 | 0.95 |
 | kisma__nand3_1 | ss_n40C_0v40 | 5.752 | 1.877 | 0.003354 | 0.003175 | 38.17 | 32.08 | 6.213e+05 | 5.821e+05 | 0.94 | 6.395e+05 | 6.247e+05 | 0.98 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 7.324 | 3.336 | 0.1741 | 0.1036 | 49.49 | 34.52 | 2.041e+04 | 1.916e+04 | 0.94 | 2.528e+04 | 2.424e+04 | 0.96 |
@@ -165,6 +186,10 @@ The step response is C x VDD/2 / I. C is the charge that the four loads take ove
 | kisma__nor3_1 | ss_n40C_0v40 | 5.924 | 2.083 | 0.3245 | 0.006755 | 27 | 43.8 | 8.862e+04 | 8.837e+04 | 1.00 | 2.462e+05 | 2.196e+05 | 0.89 |
 | sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 7.385 | 3.218 | 0.792 | 0.02541 | 37.21 | 44.05 | 3.239e+04 | 3.178e+04 | 0.98 | 8.543e+04 | 7.599e+04 | 0.89 |
 | sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 7.554 | 2.958 | 0.007699 | 2.269e-06 | 28.45 | 31.04 | 1.019e+08 | 9.318e+07 | 0.91 | 9.152e+08 | 1.054e+09 | 1.15 |
+| kisma__stinv_1 | tt_025C_0v40 | 9.885 | 2.261 | 1.191 | 1.817 | not applicable | not applicable | not applicable | 2069 |   | not applicable | 1635 |   |
+| kisma__stinv_1 | ss_n40C_0v40 | 9.139 | 2.256 | 0.00436 | 0.007998 | not applicable | not applicable | not applicable | 5.073e+05 |   | not applicable | 3.9e+05 |   |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | not applicable | not applicable | not applicable | 9798 |   | not applicable | 1.643e+04 |   |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.548e-06 | not applicable | not applicable | not applicable | 3.8e+07 |   | not applicable | 1.869e+08 |   |
 
 ### 5.2 Energy
 
@@ -184,30 +209,38 @@ The dynamic energy is the charge that the four loads take over the output rise p
 | kisma__nor3_1 | ss_n40C_0v40 | 6.17 | 2.083 | 1.321 | 0.001294 | 1.322 | 1.266 | 0.96 |
 | sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 7.491 | 3.218 | 1.714 | 0.02561 | 1.739 | 1.687 | 0.97 |
 | sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 7.366 | 2.958 | 1.652 | 1.568 | 3.22 | 3.485 | 1.08 |
+| kisma__stinv_1 | tt_025C_0v40 | 9.895 | 2.261 | 1.945 | 0.104 | 2.049 | 2.802 | 1.37 |
+| kisma__stinv_1 | ss_n40C_0v40 | 9.145 | 2.256 | 1.824 | 0.002719 | 1.827 | 2.359 | 1.29 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.043 | 1.67 | 1.394 | 0.00182 | 1.396 | 1.42 | 1.02 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 7.054 | 1.63 | 1.389 | 0.07355 | 1.463 | 1.459 | 1.00 |
 
 ### 5.3 Leakage
 
-One state of each cell is simulated a second time. The state has every input at the level that turns the series network on (high for INV and NAND, low for NOR), so each device of the parallel network is off with the full supply across it. Those devices are copied from the extracted netlist and biased alone, with the gate, drain, source and body at the levels that they have in the cell.
+One state of each cell is simulated a second time. The state has every input at the level that turns the series network on (high for INV and NAND, low for NOR), so each device of the parallel network is off with the full supply across it. Those devices are copied from the extracted netlist and biased alone, with the gate, drain, source and body at the levels that they have in the cell. In a Schmitt cell the feedback devices hold the middle of each stack at a rail, so the rail-side device of the off stack and the off feedback device carry the leakage. A state whose leakage is set by gmin (section 4) is not checked, and its ratio is left blank.
 
 | Cell | Corner | State | Devices alone (pA) | Cell (pA) | Ratio |
 |------|--------|-------|-------------------:|----------:|------:|
 | kisma__inv_1 | tt_025C_0v40 | A1 | 6.004 | 6.005 | 1.00 |
-| kisma__inv_1 | ss_n40C_0v40 | A1 | 0.0002342 | 0.0002325 | 0.99 |
+| kisma__inv_1 | ss_n40C_0v40 | A1 | 0.0002342 | 0.0002325 | set by gmin |
 | sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | A1 | 0.001679 | 0.001681 | 1.00 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | 1.00 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | set by gmin |
 | kisma__nand3_1 | tt_025C_0v40 | A1B1C1 | 0.3376 | 0.3376 | 1.00 |
-| kisma__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001322 | 0.0001318 | 1.00 |
+| kisma__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001322 | 0.0001318 | set by gmin |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | A1B1C1 | 0.003959 | 0.003955 | 1.00 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001058 | 0.0001145 | 1.08 |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001058 | 0.0001145 | set by gmin |
 | kisma__nor3_1 | tt_025C_0v40 | A0B0C0 | 0.5325 | 0.5325 | 1.00 |
-| kisma__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0004814 | 0.0004996 | 1.04 |
+| kisma__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0004814 | 0.0004996 | set by gmin |
 | sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | A0B0C0 | 0.06236 | 0.06235 | 1.00 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0001448 | 0.0001527 | 1.05 |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0001448 | 0.0001527 | set by gmin |
+| kisma__stinv_1 | tt_025C_0v40 | A1 | 2.743 | 2.477 | 0.90 |
+| kisma__stinv_1 | ss_n40C_0v40 | A1 | 0.000212 | 0.0003355 | set by gmin |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | A1 | 0.001679 | 0.001681 | 1.00 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | set by gmin |
 
 ## 6. Reproduction
 
-The figures come from the commands below, run from the project root on the extracted netlists of the same commit (commit: lead fills in). The kit cells' netlists are written by `signoff extract signoff/kisma.toml KIT_CELL`, or by the tool itself when it is given `--extract-kit`. Each run keeps its deck, command transcript and ngspice log in a folder of its own under the work folder.
+The figures come from the commands below, run from the project root on the extracted netlists of the commit listed with each command. A commit ending in -dirty was a tree with uncommitted changes, and runs made before the tool recorded the commit show it as not recorded. The kit cells' netlists are written by `signoff extract signoff/kisma.toml KIT_CELL`, or by the tool itself when it is given `--extract-kit`. Each run keeps its deck, command transcript and ngspice log in a folder of its own under the work folder.
 
-| Command | Runs |
-|---------|------|
-| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1` | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40 |
+| Command | Commit | Runs |
+|---------|--------|------|
+| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 257c3eb-dirty | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
