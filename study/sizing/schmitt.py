@@ -919,8 +919,8 @@ def write_report(path, study):
         f"({100 * n['stepped'] / n['points']:.1f} %) did not converge by Newton iteration from "
         "their starting point and needed gmin stepping. At "
         f"{n['mended']} of them dynamic gmin stepping failed and true gmin stepping then "
-        "converged; `spice.run_ngspice` would stop at those, so the branch sessions use a "
-        "runner in `schmitt.py` that excuses exactly that sequence and no other failure. "
+        "converged. `spice.run_ngspice` stops at any failure line by default, so the branch "
+        "sessions give it a filter that excuses exactly that sequence and no other failure. "
         "Gmin stepping can leave the nodeset's state, which is why the continuation check "
         "above covers every candidate.",
     ]
