@@ -147,22 +147,22 @@ The half period, the 10 % to 90 % transition times at the input and output of th
 
 | Cell | Corner | Half period (us) | Transients | Input rise (ns) | Input fall (ns) | Output rise (ns) | Output fall (ns) | Leakage share (fJ) | Mean leakage (pA) | At gmin/100 (pA) | Wall (s) |
 |------|--------|-----------------:|-----------:|----------------:|----------------:|-----------------:|-----------------:|-------------------:|------------------:|-----------------:|---------:|
-| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 10.4 |
-| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 12.3 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 11.32 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 12.35 |
-| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 12.4 |
-| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 14.4 |
-| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 13.63 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 16.99 |
-| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 14.11 |
-| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 14.77 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 14.29 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 16.81 |
-| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 14 |
-| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 14.59 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 11.32 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 12.35 |
+| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 11.13 |
+| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 9.789 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 10.64 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 8.662 |
+| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 12.72 |
+| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 9.811 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 11.96 |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 15.48 |
+| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 12.36 |
+| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 13.08 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 13.35 |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 14.12 |
+| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 13.08 |
+| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 10.96 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 10.64 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 8.662 |
 
 ## 5. Hand Checks
 
@@ -243,4 +243,4 @@ The figures come from the commands below, run from the project root on the extra
 
 | Command | Commit | Runs |
 |---------|--------|------|
-| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 257c3eb-dirty | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
+| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 12a0154 | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
