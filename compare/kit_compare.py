@@ -1141,7 +1141,8 @@ def plan(cells, side):
         if side in ("both", "kisma"):
             sides.append((cell, cell, "kisma", function))
         if side in ("both", "kit"):
-            sides.append((cell, kit_cell, "kit", function))
+            # the kit has no Schmitt cell, and its inverter gets every check
+            sides.append((cell, kit_cell, "kit", "inv" if function == "schmitt" else function))
     return sides
 
 

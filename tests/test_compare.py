@@ -320,3 +320,9 @@ def test_schmitt_delay_has_no_estimate():
     pairs = kit_compare.check_pairs(CHECK_FIGURES,
                                     check_details(fall=kit_compare.NOT_APPLICABLE))
     assert "fall delay" not in pairs and "rise delay" in pairs
+
+
+def test_kit_inverter_of_a_schmitt_cell_is_run_as_an_inverter():
+    assert kit_compare.plan(["kisma__stinv_1"], "both") == [
+        ("kisma__stinv_1", "kisma__stinv_1", "kisma", "schmitt"),
+        ("kisma__stinv_1", "sky130_fd_sc_hd__inv_1", "kit", "inv")]
