@@ -147,22 +147,22 @@ The half period, the 10 % to 90 % transition times at the input and output of th
 
 | Cell | Corner | Half period (us) | Transients | Input rise (ns) | Input fall (ns) | Output rise (ns) | Output fall (ns) | Leakage share (fJ) | Mean leakage (pA) | At gmin/100 (pA) | Wall (s) |
 |------|--------|-----------------:|-----------:|----------------:|----------------:|-----------------:|-----------------:|-------------------:|------------------:|-----------------:|---------:|
-| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 11.13 |
-| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 9.789 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 10.64 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 8.662 |
-| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 12.72 |
-| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 9.811 |
-| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 11.96 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 15.48 |
-| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 12.36 |
-| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 13.08 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 13.35 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 14.12 |
-| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 13.08 |
-| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 10.96 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 10.64 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 8.662 |
+| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 18.15 |
+| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 22.13 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 22.56 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 20.07 |
+| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 21.55 |
+| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 19.76 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 21.31 |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 23.91 |
+| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 25.03 |
+| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 21.05 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 23.8 |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 24.7 |
+| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 23.1 |
+| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 24.71 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 22.56 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 20.07 |
 
 ## 5. Hand Checks
 
@@ -176,8 +176,8 @@ The step response is C x VDD/2 / I. C is the charge that the four loads take ove
 |------|--------|------------:|----------:|------------:|----------:|------------:|----------:|---------------:|---------------:|------:|---------------:|---------------:|------:|
 | kisma__inv_1 | tt_025C_0v40 | 15.22 | 3.05 | 14.68 | 8.817 | 39.92 | 62.95 | 381.3 | 411 | 1.08 | 481 | 455.8 | 0.95 |
 | kisma__inv_1 | ss_n40C_0v40 | 14.59 | 2.887 | 0.1105 | 0.04179 | 30.53 | 34.73 | 6.226e+04 | 7.278e+04 | 1.17 | 9.442e+04 | 8.895e+04 | 0.94 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | not applicable | not applicable | not applicable | 9798 |   | not applicable | 1.643e+04 |   |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.548e-06 | not applicable | not applicable | not applicable | 3.8e+07 |   | not applicable | 1.869e+08 |   |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | 37.15 | 34.49 | 8317 | 9798 | 1.18 | 1.767e+04 | 1.643e+04 | 0.93 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.531e-06 | 28.45 | 26.16 | 3.754e+07 | 3.8e+07 | 1.01 | 1.825e+08 | 1.869e+08 | 1.02 |
 | kisma__nand3_1 | tt_025C_0v40 | 5.95 | 1.962 | 0.9472 | 0.6785 | 53.65 | 53.16 | 2364 | 2190 | 0.93 | 2837 | 2682 | 0.95 |
 | kisma__nand3_1 | ss_n40C_0v40 | 5.752 | 1.877 | 0.003354 | 0.003175 | 38.17 | 32.08 | 6.213e+05 | 5.821e+05 | 0.94 | 6.395e+05 | 6.247e+05 | 0.98 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 7.324 | 3.336 | 0.1741 | 0.1036 | 49.49 | 34.52 | 2.041e+04 | 1.916e+04 | 0.94 | 2.528e+04 | 2.424e+04 | 0.96 |
@@ -188,8 +188,8 @@ The step response is C x VDD/2 / I. C is the charge that the four loads take ove
 | sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 7.554 | 2.958 | 0.007699 | 2.269e-06 | 28.45 | 31.04 | 1.019e+08 | 9.318e+07 | 0.91 | 9.152e+08 | 1.054e+09 | 1.15 |
 | kisma__stinv_1 | tt_025C_0v40 | 9.885 | 2.261 | 1.191 | 1.817 | not applicable | not applicable | not applicable | 2069 |   | not applicable | 1635 |   |
 | kisma__stinv_1 | ss_n40C_0v40 | 9.139 | 2.256 | 0.00436 | 0.007998 | not applicable | not applicable | not applicable | 5.073e+05 |   | not applicable | 3.9e+05 |   |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | not applicable | not applicable | not applicable | 9798 |   | not applicable | 1.643e+04 |   |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.548e-06 | not applicable | not applicable | not applicable | 3.8e+07 |   | not applicable | 1.869e+08 |   |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 7.031 | 1.67 | 0.7919 | 0.1036 | 37.15 | 34.49 | 8317 | 9798 | 1.18 | 1.767e+04 | 1.643e+04 | 0.93 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 6.978 | 1.63 | 0.007699 | 9.531e-06 | 28.45 | 26.16 | 3.754e+07 | 3.8e+07 | 1.01 | 1.825e+08 | 1.869e+08 | 1.02 |
 
 ### 5.2 Energy
 
@@ -243,4 +243,4 @@ The figures come from the commands below, run from the project root on the extra
 
 | Command | Commit | Runs |
 |---------|--------|------|
-| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 12a0154 | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
+| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 1ebd714 | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
