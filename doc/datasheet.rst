@@ -94,6 +94,12 @@ The cells built so far are listed below. Areas are those that
      - 12.51
      - three ``nfet_01v8_lvt`` of 0.50/0.30 in parallel in the lower row and
        a stack of three ``pfet_01v8`` of 0.42/0.15 about VPWR
+   * - ``kisma__stinv_1``
+     - 5
+     - 12.51
+     - six-transistor Schmitt inverter, every device 0.42/0.15: the two A
+       stacks in the lower half and the two feedback devices in the upper
+       half
 
 Both gates keep their devices in the lower row and the VPWR band and
 contact their inputs in the upper row. The lengthened devices set the
@@ -133,6 +139,71 @@ and extracted netlist to it.
      - supply, ground, n-well and substrate
      - supply, ground, n-well and substrate
 
+``kisma__stinv_1`` is an inverter with hysteresis, for slow or noisy
+inputs such as the raw clock of the sample pipeline. Each A stack holds
+two devices in series, and a feedback device gated by Y ties the middle
+node of each stack to the opposite rail. While Y is high the feedback
+nFET holds the middle of the nFET stack up, so the input must rise further
+before Y falls, and the feedback pFET does the same for a falling input.
+Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 12 12 12 38
+
+   * - Device
+     - Model
+     - Drain
+     - Gate
+     - Source
+     - Place in the layout
+   * - XN0
+     - ``nfet_01v8_lvt``
+     - nmid
+     - A
+     - VGND
+     - lower row
+   * - XN1
+     - ``nfet_01v8_lvt``
+     - Y
+     - A
+     - nmid
+     - lower row, nearest the output
+   * - XNF
+     - ``nfet_01v8_lvt``
+     - VPWR
+     - Y
+     - nmid
+     - upper row
+   * - XP0
+     - ``pfet_01v8``
+     - pmid
+     - A
+     - VPWR
+     - below VPWR, one column right of the nFET stack
+   * - XP1
+     - ``pfet_01v8``
+     - Y
+     - A
+     - pmid
+     - below VPWR, nearest the output
+   * - XPF
+     - ``pfet_01v8``
+     - VGND
+     - Y
+     - pmid
+     - above VPWR
+
+Every net runs on a straight li1 column, and nmid, Y and pmid cross VPWR
+through gaps in the rail's li1. One poly bar between the stacks joins the
+four A gates and carries the A contact, and a second bar between the
+feedback devices joins their gates to Y's column. The pFET stack sits one
+column to the right of the nFET stack so that nmid can climb past it,
+which is what makes the cell five sites wide. The pins are A (input, li1,
+0.17 x 1.69 um over VGND's column) and Y (output, li1, the column from
+the nFET stack to the feedback gate contact), with the supplies as in the
+other cells.
+
 3 Tap Spacing
 =============
 
@@ -149,7 +220,7 @@ where w is the width of the contact (0.17 um) and dy is the largest
 vertical distance from a diffusion of a cell to the nearest contact of the
 other type in the tap. ``layout/tapspace.py`` measures dy on the drawn GDS
 of every cell. The table gives its output for ``make tapspace`` at commit
-e4787a5.
+187e768.
 
 .. list-table::
    :header-rows: 1
@@ -161,6 +232,12 @@ e4787a5.
    * - ``kisma__inv_1``
      - 0.440
      - 0.215
+   * - ``kisma__nand3_1``, ``kisma__nor3_1``
+     - 0.440
+     - 0.085
+   * - ``kisma__stinv_1``
+     - 0.440
+     - 0.755
    * - ``kisma__tie_1``
      - 0.440
      - 0.495
@@ -168,12 +245,12 @@ e4787a5.
      - none
      - none
 
-The worst dy is 0.495 um, from the tie cell's pFET, which sits in the lower
-half of the well. The largest pitch that meets the rules is then
-30.15 um, or 65 sites (29.90 um). ``tapcell -distance 14`` places taps at an
-in-row pitch of 28 um rounded down to whole sites, which is 60 sites
-(27.60 um), because ``-distance`` is half the in-row pitch. At that pitch d
-is 13.72 um, which leaves 1.28 um of margin. The architecture's estimate of
+The worst dy is 0.755 um, from the feedback pFET of the Schmitt
+inverter, which sits at the top of the well. The largest pitch that meets
+the rules is then 30.13 um, or 65 sites (29.90 um). ``tapcell -distance
+14`` places taps at an in-row pitch of 28 um rounded down to whole sites,
+which is 60 sites (27.60 um), because ``-distance`` is half the in-row
+pitch. At that pitch d is 13.74 um, which leaves 1.26 um of margin. The architecture's estimate of
 dy (about 2.2 um) assumed a tap only under the rails, and the drawn tap
 reaches the nFET bands and the middle of the well, so the margin is larger
 than the 0.9 um first estimated.
@@ -379,6 +456,95 @@ netlists, the slower edge is 1.7 us (inv_1), 17.1 us (nand3_1) and
 15.1 us (nor3_1) at sf and 2.4 us, 30.2 us and 0.77 us at fs, well under
 the ``step_ns`` of 200 us.
 
+4.3 Schmitt Inverter
+--------------------
+
+``kisma__stinv_1`` is sized by the same rule as the gates, with its
+hysteresis as a further figure. The hysteresis H is the rising switching
+point V+ less the falling one V-, each taken where the output crosses
+VDD/2, and it must be at least 40 mV, plus a margin of 10 mV in the study,
+at all five corners. The MEC of the pairs stinv-stinv and stinv-inv (with
+``kisma__inv_1`` as drawn) must be at least 0.15 VDD, and 0.15 VDD plus
+10 mV at fs and sf. Each wing of a butterfly uses the branch that the
+Schmitt cell is on in that state (the branch traced while its input rises
+where its input is low, and the other where it is high), so the
+hysteresis counts for the pair and never against it. Of the sizings that
+meet the rule, the one with the smallest total width is chosen.
+
+The study swept 81 schematics, three widths for each of the four device
+groups (stack nFETs, feedback nFET, stack pFETs, feedback pFET) over the
+range that the layout allows, in ``$PYTHON_EXE study/sizing/schmitt.py
+kisma__stinv_1`` at commit 32d7711 (``study/sizing/stinv_1_dc.md``). The
+minimum sizing, every device 0.42/0.15 um and 2.52 um in all, meets the
+rule and is chosen. Wider stack devices lower the hysteresis at ff, and
+wider feedback devices raise it for more width. The table gives the chosen
+sizing at the five corners, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 18 18
+
+   * - Corner
+     - V+ (mV)
+     - V- (mV)
+     - H (mV)
+     - stinv-stinv (mV)
+     - stinv-inv (mV)
+   * - tt
+     - 274.7
+     - 193.8
+     - 81.0
+     - 204.6
+     - 156.7
+   * - ss
+     - 256.7
+     - 173.3
+     - 83.4
+     - 204.7
+     - 161.3
+   * - ff
+     - 279.7
+     - 226.8
+     - 52.9
+     - 166.6
+     - 118.0
+   * - sf
+     - 185.2
+     - 102.3
+     - 83.0
+     - 184.5
+     - 129.5
+   * - fs
+     - 355.7
+     - 286.3
+     - 69.5
+     - 112.8
+     - 76.9
+
+The least margin is the hysteresis at ff, 2.9 mV above the 50 mV of the
+rule, and stinv-inv at fs keeps 6.9 mV over its 70 mV. A 0.60 um feedback
+nFET would raise H at ff to 57.4 mV for 0.18 um more width. Of the
+stretch points only fs at 125 C misses, with 43.9 mV of hysteresis and a
+stinv-inv MEC of 0.088 VDD, the case of finding R6. The cell takes
+1.58 fJ per FO4 cycle at tt as a schematic, driven by a copy of itself
+into four copies of itself, against 1.99 fJ for ``kisma__inv_1`` in the
+same run.
+
+Under the ``ngbehavior=hsa`` that ``signoff`` sets for the kit's models,
+ngspice solves every point of a DC sweep from its own start, so a sweep
+does not follow a hysteresis branch and both sweeps give the same
+switching point. The study and the bench of section 8 therefore hold two
+copies of the cell on one input, one started high and one started low by
+``.nodeset``, and read each branch from its own copy. The study repeats
+every candidate by plain continuation under ``ngbehavior=spa``, and the
+two methods agree within 0.12 mV in V+, V- and both MECs.
+
+At sf and fs, where ``signoff`` steps the logic vectors by ``step_ns``,
+the slower FO4 edge of the extracted cell is 14.8 us at sf and 29.6 us at
+fs, under the 200 us of ``[library] step_ns`` (``compare/kit_compare.py
+--corner sf_025C_0v40 --corner fs_025C_0v40 --side kisma
+kisma__stinv_1`` at commit 32d7711).
+
 5 Comparison with the Kit
 =========================
 
@@ -391,7 +557,7 @@ the other inputs at their non-controlling level. The energy is the charge
 drawn from the cell's own supply over one input cycle, times VDD, and the
 leakage is the mean static supply current over every input state. Areas
 are the LEF sizes. The table gives the figures of ``make compare`` at
-commit d3d5285 (``compare/kit_compare.md`` has every state and edge),
+commit 1ebd714 (``compare/kit_compare.md`` has every state and edge),
 each as KISMA against kit.
 
 .. list-table::
@@ -422,6 +588,12 @@ each as KISMA against kit.
      - 1.38 / 1.69
      - 1.41 / 0.0091 pA
      - 12.51 / 5.00
+   * - tt
+     - ``stinv_1`` against ``inv_1``
+     - 2.07 us / 16.4 us
+     - 2.80 / 1.42
+     - 2.60 / 0.011 pA
+     - 12.51 / 3.75
    * - ss
      - ``inv_1``
      - 89.0 us / 187 ms
@@ -440,6 +612,12 @@ each as KISMA against kit.
      - 1.27 / 3.49
      - 0.19 / 0.067 fA
      - 12.51 / 5.00
+   * - ss
+     - ``stinv_1`` against ``inv_1``
+     - 507 us / 187 ms
+     - 2.36 / 1.46
+     - 0.34 / 0.046 fA
+     - 12.51 / 3.75
 
 Every KISMA cell is 9 to 78 times faster than its kit cell at tt and 340
 to 4800 times faster at ss, because the lvt nFET and the standard pFET
@@ -461,12 +639,33 @@ twice the kit's energy, because its fs-driven sizing gives it 15 fF of
 FO4 load against 7 fF. At ss the leakage of both sides is set by gmin,
 and only the tt leakage is compared.
 
+The kit has no Schmitt cell, so ``kisma__stinv_1`` is set against the
+kit's inverter for reference only. It stands in no ``compare`` row of
+``signoff/pending`` and is judged by its own hysteresis rows (section 8).
+It is 8 times faster than ``sky130_fd_sc_hd__inv_1`` at tt and takes
+twice its energy per FO4 cycle and three times its area. Its input
+drives four gates (2.5 fF in the Liberty at tt), and the feedback devices
+fight the stacks while a slow input passes between the switching points,
+which adds about a third to the energy of the load and output charge. At
+fs it leaks 92 pA, because in either state one feedback device holds the
+middle of the off stack at the far rail, so that the rail-side pFET or
+the feedback pFET stands off with the full supply across it.
+
 Each kind of figure is checked against a hand calculation from probes of
 the same run, and the run fails outside a ratio of 1.5. The delay is
 C x VDD/2 / I with the input ramp taken into account (ratios 0.81 to
 1.18), the energy is the load and output charge times VDD plus the
-leakage share (0.96 to 1.08), and one leakage state of each cell is
-repeated with its off devices simulated alone (1.00 to 1.08).
+leakage share (0.96 to 1.08 for the gates and inverters, 1.37 at tt and
+1.29 at ss for the Schmitt cell, whose contention the estimate leaves
+out), and one leakage state of each cell is repeated with its off
+devices simulated alone (0.90 to 1.00 at tt). A leakage that the
+simulator floor sets, as at ss, is not checked. The Schmitt cell has no
+delay estimate, because it switches at its trip point rather than at
+VDD/2 and both of its networks conduct with the gate at VDD/2. The
+comparison at sf and fs that sets its ``step_ns`` (section 4.3) stops on
+the energy check at sf, where the simulated 4.81 fJ is 1.92 times the
+estimate of 2.50 fJ. That miss of the estimate stands in
+``signoff/pending``.
 
 6 Characterisation
 ==================
@@ -716,11 +915,12 @@ cells are shown to abut, tap and route as a user's block would use them.
 Until the flop exists, its netlist is written by
 ``block/netlist.tcl``: six inverting chains of twelve stages from
 ``in[i]`` to ``out[i]``, and one ``kisma__tie_1`` whose HI and LO each
-drive one more inverter. Stage 4 of each chain is a ``kisma__nand3_1``
-with its other inputs on HI and stage 8 a ``kisma__nor3_1`` with its
-other inputs on LO, and chain i enters both gates on pin A, B or C in
-turn (i mod 3), so every input pin of both gates is routed. The other
-stages are ``kisma__inv_1``. ``make block`` runs ``block/flow.tcl`` in
+drive one more inverter. Each chain enters through a
+``kisma__stinv_1``, as a Schmitt receiver on each primary input. Stage 4
+of each chain is a ``kisma__nand3_1`` with its other inputs on HI and
+stage 8 a ``kisma__nor3_1`` with its other inputs on LO, and chain i
+enters both gates on pin A, B or C in turn (i mod 3), so every input pin
+of both gates is routed. The other stages are ``kisma__inv_1``. ``make block`` runs ``block/flow.tcl`` in
 OpenROAD on the LEF and GDS built in the same run and streams the routed
 DEF to ``build/block/final.gds`` with ``block/stream.py``, which takes
 every cell from its own GDS. ``signoff`` judges the result under
@@ -757,7 +957,7 @@ first inverter.
 7.2 Results
 -----------
 
-The table gives the figures of ``make block`` at commit d3d5285. Cell
+The table gives the figures of ``make block`` at commit 187e768. Cell
 area counts every cell except the fill cells.
 
 .. list-table::
@@ -771,15 +971,15 @@ area counts every cell except the fill cells.
    * - Core
      - 55.20 x 32.64 um
    * - Utilisation
-     - 37.9 %
+     - 39.6 %
    * - Signal wire length, 82 nets
-     - 585.5 um
+     - 615.6 um
    * - Detailed route violations
      - 0
    * - Cells with rails VGND, VPWR, VGND
-     - 209 of 209
+     - 204 of 204
    * - OpenROAD time
-     - 4.3 s
+     - 7.9 s
 
 The block holds the cells below.
 
@@ -790,7 +990,9 @@ The block holds the cells below.
    * - Cell
      - Count
    * - ``kisma__inv_1``
-     - 62
+     - 56
+   * - ``kisma__stinv_1``
+     - 6
    * - ``kisma__nand3_1``
      - 6
    * - ``kisma__nor3_1``
@@ -800,22 +1002,186 @@ The block holds the cells below.
    * - ``kisma__tap_1``
      - 24
    * - ``kisma__fill_8``
-     - 35
+     - 36
    * - ``kisma__fill_4``
-     - 24
+     - 17
    * - ``kisma__fill_2``
-     - 20
+     - 27
    * - ``kisma__fill_1``
-     - 31
+     - 25
 
 The wire length is the sum of ``report_wire_length`` over the signal nets.
 ``tests/test_block.py`` checks it against the routed segments of the DEF
 (within 1 %), the cell counts against the DEF's components, and the
 utilisation against the LEF sizes. In the full run of ``signoff`` at the
 same commit, ``routed`` passed with no DRC violation in either deck and
-260 devices matched in LVS.
+278 devices matched in LVS.
 
-8 Build and Test Time
+8 Hysteresis
+============
+
+The rows ``hysteresis_stinv_1`` (at least 40 mV at the five corners),
+``hysteresis_stinv_1_temp`` (each corner at -40 C and 125 C) and
+``hysteresis_stinv_1_0v30`` (each corner at 0.30 V) read the figure
+``hysteresis.stinv_1_mv`` of ``benches/hysteresis.sp``, which ``signoff``
+runs on the extracted cell at each point. The deck sweeps the input by DC
+from 0 to VDD and back in steps of VDD/2000. Under ``ngbehavior=hsa``
+each point of a sweep is solved from its own start (section 4.3), so the
+deck holds two copies of the cell on the input, one held on its high
+branch and one on its low branch by ``.nodeset``, and writes each branch
+with ``wrdata``. ``benches/hysteresis.py`` then finds where each branch
+crosses VDD/2 and prints the rising and falling switching points and
+their difference. It refuses, with no figure, a missing, empty, garbled
+or cut file, a sweep that is not monotonic in its direction, a sweep that
+does not start at its rail within half a step or stops more than one step
+short of the other, and a branch that crosses VDD/2 never or more than
+once. A swapped pair of files gives a negative figure, never its absolute
+value. ``tests/test_hysteresis.py`` holds each of these cases, with inputs
+in ``tests/cases/hysteresis``. Adding ``kisma__stnand2_1`` takes one more
+pair of copies in the same deck.
+
+The table gives the extracted cell at the five corners, from ``make
+test`` at commit 187e768 (``signoff run``, each run's ``post.log`` under
+``build/signoff/kisma/spec/hysteresis``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14
+
+   * - Corner
+     - V+ (mV)
+     - V- (mV)
+     - H (mV)
+   * - tt_025C_0v40
+     - 274.5
+     - 193.7
+     - 80.8
+   * - ss_n40C_0v40
+     - 261.9
+     - 168.1
+     - 93.8
+   * - ff_125C_0v40
+     - 279.7
+     - 226.5
+     - 53.2
+   * - sf_025C_0v40
+     - 185.1
+     - 102.3
+     - 82.8
+   * - fs_025C_0v40
+     - 355.9
+     - 286.3
+     - 69.6
+
+Every corner meets the 40 mV of the row, and ff_125C_0v40 is the least
+with 53.2 mV. At ss_n40C_0v40 the extracted cell keeps 10 mV more than
+the schematic of section 4.3. With the drain and source areas taken out
+of the extracted netlist the figure returns to the schematic's, so the
+difference is the leakage of the drawn junctions, and a run at gmin
+1e-18 moved it by under 0.4 mV. The stretch twins are given below. They
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18
+
+   * - Process
+     - H at -40 C (mV)
+     - H at 125 C (mV)
+     - H at 0.30 V (mV)
+   * - tt
+     - 92.6
+     - 59.0
+     - 49.5
+   * - ss
+     - 93.8
+     - 64.8
+     - 60.6
+   * - ff
+     - 89.8
+     - 53.2
+     - 24.4
+   * - sf
+     - 90.6
+     - 68.0
+     - 49.0
+   * - fs
+     - 87.0
+     - 44.0
+     - 35.5
+
+All temperature points keep 40 mV, fs at 125 C with the least (44.0 mV).
+At 0.30 V the ff and fs points fall under 40 mV (24.4 mV and 35.5 mV), so
+the cell's hysteresis is not held at the stretch supply.
+
+8.1 Second Measurement
+----------------------
+
+At tt_025C_0v40 the DC switching points are repeated on the extracted
+cell by transient ramps from 0 to VDD and back, in ``tests/test_hysteresis.py``.
+A ramp is quasi-static only when it is slow against the delay after the
+fold, which shrinks about as the ramp rate to the power 2/3, so two ramps
+of 40 ms and 80 ms are run. Halving the speed must move each switching
+point by less than 1 mV, and the 80 ms ramp must agree with the DC bench
+within 2 mV. The table gives ``pytest -s tests/test_hysteresis.py`` at
+commit cc4949f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16
+
+   * - Method
+     - V+ (mV)
+     - V- (mV)
+   * - DC bench
+     - 274.49
+     - 193.71
+   * - 40 ms ramp
+     - 275.57
+     - 191.93
+   * - 80 ms ramp
+     - 275.16
+     - 192.56
+
+Halving the speed moved the points by 0.41 mV and 0.63 mV, and the 80 ms
+ramp is 0.67 mV and 1.15 mV from the DC figures. In one further run the
+two-copy method was set against one copy swept by plain continuation
+under ``ngbehavior=spa`` at all twenty points of the bench, on the
+schematic and on the extracted cell, and agreed within 0.001 mV. One copy
+without nodesets under ``ngbehavior=hsa`` crossed VDD/2 thirteen times,
+and ``benches/hysteresis.py`` refused it.
+
+8.2 Planted Fault
+-----------------
+
+``tests/faults/stinv_feedback_open.patch`` opens the drain of the
+feedback pFET in the generator and in the schematic alike, so LVS still
+matches. Its ``[[fault]]`` entry expects ``spec:hysteresis_stinv_1`` to
+fail. With the feedback pFET gone the falling switching point rises
+toward the rising one. The table gives the hysteresis of the faulty cell
+from the ``faults`` check of the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14
+
+   * - Corner
+     - H (mV)
+   * - tt_025C_0v40
+     - 25.9
+   * - ss_n40C_0v40
+     - 37.3
+   * - ff_125C_0v40
+     - 12.3
+   * - sf_025C_0v40
+     - 61.6
+   * - fs_025C_0v40
+     - 0.0
+
+The row fails at four of the five corners, and the fault is caught. At sf
+the feedback nFET alone keeps 61.6 mV.
+
+9 Build and Test Time
 =====================
 
 The whole CI run, ``bash .ci/run`` on a clean clone, builds the nine

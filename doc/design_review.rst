@@ -78,7 +78,9 @@ it is built.
        (resolution 0.1 mV) and the leakage under abstol x VDD (datasheet,
        section 6.4). The same options hold ``klu``, because the default
        solver gave the NOR3's leakage near abstol 1.7 times higher than
-       ``signoff``.
+       ``signoff``. The hysteresis bench runs with the same options, and
+       ``kisma__stinv_1`` keeps 93.8 mV of hysteresis at ss_n40C_0v40
+       (datasheet, section 8).
    * - R5
      - high
      - A clock-pin limit of 1.0 fF is below any static CMOS input.
@@ -93,7 +95,10 @@ it is built.
      - The specified range is the five points; every row has stretch twins
        at -40 C, 125 C and 0.30 V that are printed and gate nothing.
      - Stretch rows in every ``signoff run``; ``make temperature`` with
-       the study (pending).
+       the study (pending). The hysteresis rows of ``kisma__stinv_1`` are
+       the first to run: every temperature point keeps 40 mV, and at
+       0.30 V the ff and fs points fall to 24.4 mV and 35.5 mV (datasheet,
+       section 8).
    * - R7
      - medium
      - Targets that wrote the committed views made ``rebuilt`` compare a
@@ -108,7 +113,11 @@ it is built.
      - Pairing a whole Schmitt curve with the other cell counts hysteresis
        against the pair.
      - Each wing uses the branch that the Schmitt cell is on in that state.
-     - A piecewise-linear case in ``tests/cases``, with the SNM tool
+     - The Schmitt sizing study builds each wing from the branch that the
+       cell is on, and ``tests/test_schmitt_sizing.py`` holds, on
+       piecewise-linear curves in ``tests/cases/schmitt_sizing``, that a
+       curve with hysteresis paired with itself never scores below the
+       same curve without it. The SNM tool's own case comes with the tool
        (pending).
    * - R9
      - medium
@@ -214,16 +223,19 @@ their coverage are listed below.
      - ``step_ns`` above the slowest delay at those corners.
      - ``[library] step_ns`` of 200 us in ``signoff/kisma.toml``, against
        a slowest FO4 delay of 30.2 us (``kisma__nand3_1`` falling at fs;
-       datasheet, section 4.2); ``signoff`` ``logic`` passes at sf and fs
-       for every cell. The flop and the macro set their own with those
-       cells (pending).
+       datasheet, section 4.2) and 29.6 us for ``kisma__stinv_1`` falling
+       at fs (section 4.3); ``signoff`` ``logic`` passes at sf and fs for
+       every cell. The flop and the macro set their own with those cells
+       (pending).
    * - T3
      - high
      - No release could be cut while comparison rows stood for cells that
        have no kit cell of their function.
      - Comparison rows only where the kit cell has the same function and
        drive.
-     - ``compare`` rows in ``signoff/pending``.
+     - ``compare`` rows in ``signoff/pending``. ``kisma__stinv_1`` is set
+       against the kit's inverter in ``make compare`` and the datasheet,
+       section 5, and has no ``compare`` row.
    * - T4
      - medium
      - The kit's dfrtp_1 was given as 25 sites, where its LEF gives 20
@@ -240,3 +252,70 @@ their coverage are listed below.
        two-core times.
      - Two-core times in each closing note and in the datasheet,
        section 8.
+
+4 Findings of the Fourth Review
+===============================
+
+The fourth review read the plan's changes for Liberty ranges, the test
+block's supply connections and timing, the antenna diode, the area floor
+of three-input gates and the energy at a slow clock. Its findings and
+their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - high
+     - With only the inverter, NAND3, NOR3, flop and tie cells,
+       ``abc -liberty`` stops with status B, so a mapped RTL block would
+       not route.
+     - The block stays a structural netlist until ``kisma__nand2_1``,
+       ``kisma__nor2_1`` and ``kisma__buf_2`` exist.
+     - ``block/netlist.tcl`` writes the structural block, and ``signoff``
+       ``routed`` passes on it (datasheet, section 7). The RTL block
+       stands as ``tools:block_rtl`` in ``signoff/pending``.
+   * - U2
+     - high
+     - A single DC source in one storage net flips a loop at a larger
+       offset than its MEC, so a correct bench would fail that check.
+     - The second method is two equal opposing DC sources, one in each
+       storage net, within two sweep steps of MEC.
+     - The SNM bench and the loop bench, which are not built yet
+       (``tools:snm`` and ``benches:flop_loop_mec`` in
+       ``signoff/pending``).
+   * - U3
+     - medium
+     - A hand figure of clock-pin charge from strong-inversion gate
+       capacitance lies closer to a doubled charge than to the right one.
+     - The second method is the ``.ac`` input capacitance of CLK over DC
+       bias points, integrated over the swing, within 10 %.
+     - The clock-pin bench, with the flop (``kisma:spec:clock_cap_dfrlc_1``
+       in ``signoff/pending``).
+   * - U4
+     - medium
+     - Committed MEC values of the clean harness move with every
+       resizing, so the far-input fault test would fail on a clean copy.
+     - The far-input fault is caught structurally, and the MEC shift is a
+       score per pair and corner.
+     - ``snm/nearest.py`` and ``tests/test_nearest.py``, which now also
+       hold a Schmitt cell whose two stacks are driven by different
+       inputs. The harness fault comes with the SNM harness
+       (``faults:harness_far_input`` in ``signoff/pending``).
+   * - U5
+     - medium
+     - Area at the double-height floor and the LVT leakage can never beat
+       the kit, so no release could be cut while rows stood for them.
+     - Figures that the template or the devices fix are reported with
+       their cause. The targets are area at the floor and delay, FO4
+       energy and energy per cycle at 10 kHz with an activity of 0.1.
+     - The datasheet, section 5, gives the cause of each lost area and
+       leakage. The ``compare`` rows of ``signoff/pending`` still hold the
+       inverter's area and the three gates' leakage, and no energy at
+       10 kHz is computed yet. Both wait for the energy and area pass of
+       the three gates.

@@ -35,8 +35,9 @@ The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenRO
 | `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
+| `benches/`        | `signoff` bench decks and their post-processing, so far the Schmitt hysteresis bench |
 | `snm/`            | noise margin tools; so far `nearest.py`, which finds the input nearest a gate's output from its netlist |
-| `study/`          | sizing study: DC sweeps, pair noise margins and FO4 energy per candidate |
+| `study/`          | sizing studies: DC sweeps, pair noise margins, Schmitt hysteresis and FO4 energy per candidate |
 | `compare/`        | each cell against its nearest `sky130_fd_sc_hd` cell, both extracted |
 | `tests/`          | tcltest and pytest suites, with their inputs in `cases/`   |
 | `doc/`            | `datasheet.rst`, `design_review.rst`                       |

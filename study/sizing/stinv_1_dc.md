@@ -200,7 +200,7 @@ The nodeset branches of every candidate at every corner, and of the chosen sizin
 
 The stretch points ss_n40C_0v40 and ff_125C_0v40 repeat specified corners in sessions that hold only the chosen sizing and the inverter, without alterparam, and differ from section 3 by at most 0.00 mV in V+, V-, H and the MECs (the run stops above 0.5 mV).
 
-In the hsa sessions, 71190 of 337221 sweep points (21.1 %) did not converge by Newton iteration from their starting point and needed gmin stepping. At 404 of them dynamic gmin stepping failed and true gmin stepping then converged; `spice.run_ngspice` would stop at those, so the branch sessions use a runner in `schmitt.py` that excuses exactly that sequence and no other failure. Gmin stepping can leave the nodeset's state, which is why the continuation check above covers every candidate.
+In the hsa sessions, 71190 of 337221 sweep points (21.1 %) did not converge by Newton iteration from their starting point and needed gmin stepping. At 404 of them dynamic gmin stepping failed and true gmin stepping then converged. `spice.run_ngspice` stops at any failure line by default, so the branch sessions give it a filter that excuses exactly that sequence and no other failure. Gmin stepping can leave the nodeset's state, which is why the continuation check above covers every candidate.
 
 ## 8. Method and run time
 
@@ -210,8 +210,8 @@ Sessions ran at most 4 side by side with one thread each. The wall times are giv
 
 | Step | Sessions | Wall time (s) |
 |------|---------:|--------------:|
-| candidates: nodesets, continuation, inverter | 30 | 373 |
-| chosen: stretch points and FO4 | 23 | 63 |
-| total | 53 | 462 |
+| candidates: nodesets, continuation, inverter | 30 | 414 |
+| chosen: stretch points and FO4 | 23 | 61 |
+| total | 53 | 497 |
 
-The figures were produced by `$PYTHON_EXE study/sizing/schmitt.py kisma__stinv_1 --work /tmp/schmitt_sizing` at commit 257c3eb. The inputs `cells/kisma__stinv_1/kisma__stinv_1.spice`, `signoff/kisma.toml`, `snm/nearest.py`, `study/sizing/dc_sizing.py`, `study/sizing/schmitt.py`, `study/sizing/spice.py` differ from that commit or are not in it.
+The figures were produced by `$PYTHON_EXE study/sizing/schmitt.py kisma__stinv_1 --work /tmp/studies/schmitt` at commit 32d7711.
