@@ -1184,12 +1184,14 @@ the feedback nFET alone keeps 61.6 mV.
 9 Build and Test Time
 =====================
 
-The whole CI run, ``bash .ci/run`` on a clean clone, builds the nine
+The whole CI run, ``bash .ci/run`` on a clean clone, builds the ten
 cells, extracts them, characterises them at three corners, writes their
 Verilog models, places and routes the test block, runs the tcltest and
 pytest suites and the tap spacing check, and ends with ``signoff run
-signoff/kisma.toml``. ``make`` runs one job per core. It was timed at
-commit d3d5285 on the 8-core machine and again restricted to two cores.
+signoff/kisma.toml``. ``make`` runs one job per core. The table gives the
+run at commit f8621de on the 8-core machine and the run at commit 12a0154
+restricted to two cores with ``taskset -c 0,1 bash .ci/run``. The two
+commits differ only in the kit comparison's files and the documents.
 
 .. list-table::
    :header-rows: 1
@@ -1199,13 +1201,17 @@ commit d3d5285 on the 8-core machine and again restricted to two cores.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 141
-     - 221
+     - 260
+     - 579
    * - ``bash .ci/run``, wall time
-     - 143
-     - 223
+     - 261
+     - 581
 
-The two-core figure is from ``taskset -c 0,1 bash .ci/run``. The sizing
-studies of section 4 and ``make compare`` are not part of CI. The NAND3
-and NOR3 study took 22 minutes on four cores, most of it the fs and sf
-screen of 3102 schematics, and ``make compare`` takes 41 s.
+The hysteresis bench adds twenty ngspice runs to ``signoff run`` (about
+30 s each, most of it gmin stepping at the sweep points) and the fault
+run five more, and ``tests/test_hysteresis.py`` and
+``tests/test_schmitt_sizing.py`` add about 40 s of ngspice to the pytest
+suite. The sizing studies of section 4 and ``make compare`` are not part
+of CI. The Schmitt study took 8.3 minutes on four sessions, the NAND3 and
+NOR3 study 22 minutes on four cores, most of it the fs and sf screen of
+3102 schematics, and ``make compare`` takes 50 s.

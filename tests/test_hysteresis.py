@@ -36,7 +36,9 @@ DC_TOLERANCE_MV = 2.0
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "study" / "sizing"))
 import hysteresis  # noqa: E402
+import spice  # noqa: E402
 
 
 # ------------------------------------------------------------ post script
@@ -171,21 +173,8 @@ def typical_corner():
             "vdd": float(corner["vdd"]), "temp": float(corner["temp"])}
 
 
-def models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set; it must name the folder that holds sky130A",
-                    pytrace=False)
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        pytest.fail(f"PDK_ROOT holds no combined models at {path}", pytrace=False)
-    return path
-
-
-# HYSTERESIS_NETLIST can name the schematic while the layout is drawn.
 def netlist():
-    default = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    path = Path(os.environ.get("HYSTERESIS_NETLIST", default))
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing; make extracts it before the tests run",
                     pytrace=False)
@@ -199,7 +188,7 @@ def netlist():
 # ------------------------------------------------------------ decks
 def header(title, corner, cell_netlist):
     return "\n".join([title,
-                      f".lib {models()} {corner['process']}",
+                      f".lib {spice.model_library()} {corner['process']}",
                       f".option {corner['options']}",
                       f".temp {corner['temp']:g}",
                       f".param vdd={corner['vdd']:g}",
