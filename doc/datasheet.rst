@@ -1190,8 +1190,10 @@ Verilog models, places and routes the test block, runs the tcltest and
 pytest suites and the tap spacing check, and ends with ``signoff run
 signoff/kisma.toml``. ``make`` runs one job per core. The table gives the
 run at commit f8621de on the 8-core machine and the run at commit 12a0154
-restricted to two cores with ``taskset -c 0,1 bash .ci/run``. The two
-commits differ only in the kit comparison's files and the documents.
+restricted to two cores with ``taskset -c 0,1 bash .ci/run``. Between
+the two commits only the kit comparison tool and its results, one of its
+tests, the pending list, the Schmitt study's report and the documents
+changed.
 
 .. list-table::
    :header-rows: 1

@@ -226,15 +226,15 @@ The wall times are given below.
 
 | Step | Wall time (s) |
 |------|--------------:|
-| tt, 3 sessions summed | 46 |
-| ss, 3 sessions summed | 57 |
-| ff, 3 sessions summed | 39 |
-| sf, 63 sessions summed | 1695 |
-| fs, 63 sessions summed | 2041 |
-| screen step, fs and sf side by side | 943 |
-| search, carried corners and MEC | 215 |
-| stretch points (15 sessions) | 40 |
-| FO4 energy, 1 session(s) | 90 |
-| total | 1289 |
+| tt, 3 sessions summed | 41 |
+| ss, 3 sessions summed | 52 |
+| ff, 3 sessions summed | 36 |
+| sf, 63 sessions summed | 1492 |
+| fs, 63 sessions summed | 1951 |
+| screen step, fs and sf side by side | 868 |
+| search, carried corners and MEC | 184 |
+| stretch points (15 sessions) | 34 |
+| FO4 energy, 1 session(s) | 76 |
+| total | 1162 |
 
-The figures were produced by `$PYTHON_EXE study/sizing/dc_sizing.py kisma__nand3_1 kisma__nor3_1 --work /tmp/sizing-helper/dc` (commit: lead fills in), and `gates_dc.csv` holds every listed candidate with the MEC of its own pair (self), its pair with kisma__inv_1 (inv) and its pair with the named partner (cross) at every corner.
+The figures were produced by `$PYTHON_EXE study/sizing/dc_sizing.py kisma__nand3_1 kisma__nor3_1 --work /tmp/studies/gates` (commit cd6a95a), and `gates_dc.csv` holds every listed candidate with the MEC of its own pair (self), its pair with kisma__inv_1 (inv) and its pair with the named partner (cross) at every corner.

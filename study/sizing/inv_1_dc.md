@@ -27,15 +27,15 @@ The table gives the switching point (VM, where Vout = Vin) and the MEC static no
 
 Each corner is one ngspice session holding every candidate inverter on a common input, swept from 0 to VDD in VDD/400 steps. The nFET body is tied to VGND and the pFET body to VPWR, and drain and source areas are left at zero. The simulator options are read from `[spice] options` of `signoff/kisma.toml`. The MEC is the side of the largest square in the smaller butterfly wing, found along 45 degree lines between the transfer curve and its mirror (`mec.py`, which checks itself against hand-worked step and ramp pairs in both orders). For the chosen size the runner repeats the MEC with a direct square search at every corner and stops if the two differ by more than 0.5 mV.
 
-The full table of every sizing at every corner is written to `inv_1_dc_full.csv` in the work folder and is not kept. `inv_1_dc.csv` holds one row for each nFET finger width and pFET finger count, giving the pFET width with the largest worst-corner MEC (best_wp), the one the choice rule picks within that group (pick_wp), and VM and MEC of the pick at each corner. The wp values are total pFET width over wp_fingers fingers, tt_0v30 is tt at 25 C and 0.30 V, and chosen marks the size picked over the whole sweep. The ngspice wall times per corner, with at most 4 sessions side by side, were as follows.
+The full table of every sizing at every corner is written to `inv_1_dc_full.csv` in the work folder and is not kept. `inv_1_dc.csv` holds one row for each nFET finger width and pFET finger count, giving the pFET width with the largest worst-corner MEC (best_wp), the one the choice rule picks within that group (pick_wp), and VM and MEC of the pick at each corner. The wp values are total pFET width over wp_fingers fingers, tt_0v30 is tt at 25 C and 0.30 V, and chosen marks the size picked over the whole sweep. The ngspice wall times per corner, with at most 3 sessions side by side, were as follows.
 
 | Corner  | Wall time (s) |
 |---------|--------------:|
-| tt      |           244 |
-| ss      |           402 |
-| ff      |           186 |
-| sf      |           244 |
-| fs      |           241 |
-| tt_0v30 |           247 |
+| tt      |           214 |
+| ss      |           363 |
+| ff      |           155 |
+| sf      |           239 |
+| fs      |           237 |
+| tt_0v30 |           254 |
 
-The figures were produced by `$PYTHON_EXE study/sizing/dc_sizing.py kisma__inv_1 --work /tmp/sizing-helper/dc` (commit: lead fills in).
+The figures were produced by `$PYTHON_EXE study/sizing/dc_sizing.py kisma__inv_1 --jobs 3 --work /tmp/studies/inv` (commit cd6a95a).
