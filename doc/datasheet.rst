@@ -273,7 +273,7 @@ margin at fs grows with nFET width, and the pFET width hardly matters above
 widest that a row holds, and one pFET of 1.28 um. The table gives the
 switching point and the MEC noise margin of two inverters back to back,
 from ``$PYTHON_EXE study/sizing/dc_check.py kisma__inv_1`` at commit
-d3d5285 (``study/sizing/inv_1_check.md``), for the schematic and for the
+8c103f9 (``study/sizing/inv_1_check.md``), for the schematic and for the
 netlist that ``signoff extract`` writes. The figures are unchanged from
 the first run of this check at commit d747d77.
 
@@ -356,7 +356,8 @@ curve is a DC sweep of the gate with its nearest input switched and the
 other inputs at the non-controlling level. The study swept 1386 NAND3 and
 1716 NOR3 schematics over the families that the template can draw, fs
 and sf first, in ``$PYTHON_EXE study/sizing/dc_sizing.py kisma__nand3_1
-kisma__nor3_1`` at commit d3d5285 (``study/sizing/gates_dc.md``).
+kisma__nor3_1`` at commit d3d5285, repeated with the same figures at
+commit cd6a95a (``study/sizing/gates_dc.md``).
 
 No sizing at the minimum length meets the rule. In the fs models a
 minimum-length pFET is much stronger than a longer one, so with 0.15 um
@@ -431,8 +432,8 @@ schematics. The limit is 60 mV at tt, ss and ff and 70 mV at sf and fs.
      - 71.7
 
 ``$PYTHON_EXE study/sizing/dc_check.py kisma__nand3_1 kisma__nor3_1``
-repeats each gate paired with itself on its extracted netlist
-(``nand3_1_check.md`` and ``nor3_1_check.md``). The MEC at tt, ff, sf and
+at commit 3518de1 repeats each gate paired with itself on its extracted
+netlist (``nand3_1_check.md`` and ``nor3_1_check.md``). The MEC at tt, ff, sf and
 fs is within 0.1 mV of the schematic's, and at ss the drawn junctions
 raise it by 15.6 mV (NAND3) and 3.3 mV (NOR3).
 

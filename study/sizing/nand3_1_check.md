@@ -32,6 +32,6 @@ The table gives the switching point (VM) and the MEC static noise margin of two 
 
 ## 3. Method
 
-Each corner is one ngspice session holding both netlists on a common input, swept from 0 to VDD in VDD/2000 steps with VNB at VGND and VPB at VPWR. The ports, the input nearest the output (`snm/nearest.py`) and the level of the other inputs are read from the netlists, and both views must agree on them. The simulator options are read from `[spice] options` of `signoff/kisma.toml`. The six sessions run at most 3 side by side with one thread each and took at most 12.2 s of wall time. The MEC is computed by `mec.py` as in the sizing sweep, and the run stops if a direct square search differs from it by more than 0.5 mV.
+Each corner is one ngspice session holding both netlists on a common input, swept from 0 to VDD in VDD/2000 steps with VNB at VGND and VPB at VPWR. The ports, the input nearest the output (`snm/nearest.py`) and the level of the other inputs are read from the netlists, and both views must agree on them. The simulator options are read from `[spice] options` of `signoff/kisma.toml`. The six sessions run at most 4 side by side with one thread each and took at most 12.9 s of wall time. The MEC is computed by `mec.py` as in the sizing sweep, and the run stops if a direct square search differs from it by more than 0.5 mV.
 
-The figures were produced by `$PYTHON_EXE study/sizing/dc_check.py kisma__nand3_1 kisma__nor3_1 --work /tmp/commit_fix/check_gates --jobs 3` (commit 257c3eb-dirty).
+The figures were produced by `$PYTHON_EXE study/sizing/dc_check.py kisma__nand3_1 kisma__nor3_1 --work /tmp/studies/check_gates` (commit 3518de1).
