@@ -22,7 +22,7 @@ sys.dont_write_bytecode = True
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "snm"))
-from nearest import NetlistError, logical_lines, nearest_input  # noqa: E402
+from nearest import NetlistError, Nets, logical_lines, nearest_input  # noqa: E402
 CONFIG = ROOT / "signoff" / "kisma.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 TEMPLATE = HERE / "kit_compare.spice"
@@ -370,18 +370,11 @@ def solo_devices(devices, function, inputs):
         on = levels[gate] == (1 if "nfet" in model.lower() else 0)
         fets.append((words, on))
 
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
+    nets = Nets()
+    find = nets.find
     for words, on in fets:
         if on:
-            parent[find(words[1])] = find(words[3])
+            nets.join(words[3], words[1])
     held = {}
     for rail in rails:
         held.setdefault(find(rail), set()).add(rail)

@@ -85,25 +85,35 @@ def read_subckt(source, cell):
         raise NetlistError(f"{cell}: no transistor")
 
     # an extraction with resistance splits a net into pieces joined by resistors
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
+    nets = Nets()
     for left, right in resistors:
-        a, b = find(left), find(right)
-        if a != b:
-            if b in ports:
-                a, b = b, a
-            parent[b] = a
+        nets.join(left, right, keep=ports)
     for device in devices:
         for terminal in ("drain", "gate", "source"):
-            device[terminal] = find(device[terminal])
+            device[terminal] = nets.find(device[terminal])
     return ports, devices
+
+
+class Nets:
+    """Nets joined into groups, each named by one of its members."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second, keep=()):
+        """Join two groups; a member of keep names the group where it can."""
+        a, b = self.find(first), self.find(second)
+        if a != b:
+            if b in keep:
+                a, b = b, a
+            self.parent[b] = a
 
 
 # ------------------------------------------------------------ topology

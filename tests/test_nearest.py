@@ -98,3 +98,13 @@ def test_inner_gate_is_refused():
             ".ends odd\n")
     with pytest.raises(nearest.NetlistError, match="inner net g"):
         nearest.nearest_input(text, "odd")
+
+
+# ------------------------------------------------------------ joined nets
+@pytest.mark.parametrize("first, second", [("Y", "Y__1"), ("Y__1", "Y")])
+def test_joined_pieces_keep_the_port_name(first, second):
+    nets = nearest.Nets()
+    nets.join(first, second, keep=["Y"])
+    nets.join("Y__1", "Y__2")
+    assert {nets.find(piece) for piece in ("Y", "Y__1", "Y__2")} == {"Y"}
+    assert nets.find("A") == "A"

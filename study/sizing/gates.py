@@ -12,7 +12,8 @@ sys.dont_write_bytecode = True
 from spice import ROOT, StudyError
 
 sys.path.insert(0, str(ROOT))
-from snm.nearest import NetlistError, logical_lines, nearest_input, output_net, read_subckt  # noqa: E402
+from snm.nearest import (NetlistError, Nets, logical_lines, nearest_input,  # noqa: E402
+                         output_net, read_subckt)
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -212,22 +213,15 @@ def roles(source, cell):
 
 def output_level(fingers, output, levels):
     """Switch-level output for the given input levels, or None if it floats or fights."""
-    parent = {}
-
-    def find(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
+    nets = Nets()
+    find = nets.find
     for finger in fingers:
         gate = levels.get(finger["gate"])
         if gate is None:
             raise StudyError(f"{finger['name']} is driven by {finger['gate']}, "
                              "which is no input or supply, so the cell is not a single stage")
         if gate == (1 if finger["kind"] == "n" else 0):
-            parent[find(finger["drain"])] = find(finger["source"])
+            nets.join(finger["source"], finger["drain"])
     high = find(output) == find("VPWR")
     low = find(output) == find("VGND")
     return 1 if high and not low else 0 if low and not high else None
