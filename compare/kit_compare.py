@@ -23,6 +23,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "snm"))
 from nearest import NetlistError, Nets, logical_lines, nearest_input  # noqa: E402
+sys.path.insert(0, str(ROOT / "study" / "sizing"))
+import spice  # noqa: E402
 CONFIG = ROOT / "signoff" / "kisma.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 TEMPLATE = HERE / "kit_compare.spice"
@@ -746,9 +748,6 @@ def check_pairs(figures, details):
         "leakage":    (figures[f"leakage_{detail['check_leakage_state']}"] * 1e12,
                        detail["check_leakage_solo"]),
     }
-    # A leakage that the simulator floor sets has nothing to check
-    if detail["check_leakage_state"] in str(detail["leakage_unresolved"]).split():
-        del pairs["leakage"]
     return {name: pair for name, pair in pairs.items() if pair[1] != NOT_APPLICABLE}
 
 
@@ -1059,23 +1058,16 @@ def write_report(path, rows, details, corners, options):
               "gate, drain, source and body at the levels that they have in the cell. In a "
               "Schmitt cell the feedback devices hold the middle of each stack at a rail, so "
               "the rail-side device of the off stack and the off feedback device carry the "
-              "leakage. A state whose leakage is set by gmin (section "
-              f"{section - 1}) is not checked, and its ratio is left blank.", ""]
-
-    def leakage_ratio(side_cell, corner):
-        state = value(side_cell, corner, "check_leakage_state")
-        if state in str(value(side_cell, corner, "leakage_unresolved")).split():
-            return "set by gmin"
-        return ratio(figure_value(side_cell, corner, f"leakage_{state}"),
-                     value(side_cell, corner, "check_leakage_solo"))
-
+              "leakage.", ""]
     lines += table_lines(
         ["Cell", "Corner", "State", "Devices alone (pA)", "Cell (pA)", "Ratio"],
         [(side_cell, corner, value(side_cell, corner, "check_leakage_state"),
           value(side_cell, corner, "check_leakage_solo"),
           figure_value(side_cell, corner,
                        f"leakage_{value(side_cell, corner, 'check_leakage_state')}"),
-          leakage_ratio(side_cell, corner))
+          ratio(figure_value(side_cell, corner,
+                             f"leakage_{value(side_cell, corner, 'check_leakage_state')}"),
+                value(side_cell, corner, "check_leakage_solo")))
          for side_cell, corner in sides], right=(3, 4, 5))
     section += 1
 
@@ -1103,17 +1095,11 @@ def write_report(path, rows, details, corners, options):
 # ======================================================================
 
 def git_commit(root=ROOT):
-    """Commit of the work tree at root, with -dirty when tracked files differ from it."""
+    """Commit of the work tree at root, as the sizing study reads it."""
     try:
-        run = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
-                             cwd=root, capture_output=True, text=True)
-    except OSError as error:
-        raise CompareError(f"cannot run git for the report's commit: {error}")
-    commit = run.stdout.strip()
-    if run.returncode != 0 or not commit:
-        reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else "no output"
-        raise CompareError(f"git gives no commit for {root}, so no report is written ({reason})")
-    return commit
+        return spice.git_commit(root)
+    except spice.StudyError as error:
+        raise CompareError(str(error)) from None
 
 
 def extract_kit(cells):

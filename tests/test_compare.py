@@ -309,11 +309,9 @@ def test_every_check_applies_to_a_resolved_gate():
     assert pairs["leakage"] == pytest.approx((3.0, 3.0))
 
 
-def test_leakage_set_by_gmin_is_not_checked():
-    # only the check state counts: another state at the floor leaves the check in
-    assert "leakage" in kit_compare.check_pairs(CHECK_FIGURES, check_details(unresolved="A0"))
+def test_leakage_set_by_gmin_is_still_checked():
     pairs = kit_compare.check_pairs(CHECK_FIGURES, check_details(unresolved="A0 A1 mean"))
-    assert "leakage" not in pairs and "energy" in pairs
+    assert pairs["leakage"] == pytest.approx((3.0, 3.0))
 
 
 def test_schmitt_delay_has_no_estimate():
