@@ -558,7 +558,7 @@ the other inputs at their non-controlling level. The energy is the charge
 drawn from the cell's own supply over one input cycle, times VDD, and the
 leakage is the mean static supply current over every input state. Areas
 are the LEF sizes. The table gives the figures of ``make compare`` at
-commit 1ebd714 (``compare/kit_compare.md`` has every state and edge),
+commit fc8fa28 (``compare/kit_compare.md`` has every state and edge),
 each as KISMA against kit.
 
 .. list-table::
@@ -659,14 +659,15 @@ C x VDD/2 / I with the input ramp taken into account (ratios 0.81 to
 leakage share (0.96 to 1.08 for the gates and inverters, 1.37 at tt and
 1.29 at ss for the Schmitt cell, whose contention the estimate leaves
 out), and one leakage state of each cell is repeated with its off
-devices simulated alone (0.90 to 1.00 at tt). A leakage that the
-simulator floor sets, as at ss, is not checked. The Schmitt cell has no
-delay estimate, because it switches at its trip point rather than at
-VDD/2 and both of its networks conduct with the gate at VDD/2. The
-comparison at sf and fs that sets its ``step_ns`` (section 4.3) stops on
-the energy check at sf, where the simulated 4.81 fJ is 1.92 times the
-estimate of 2.50 fJ. That miss of the estimate stands in
-``signoff/pending``.
+devices simulated alone (0.90 to 1.00 at tt). Three checks of the
+Schmitt cell do not hold, and each stands in ``signoff/pending``. At ss
+its leakage of 0.34 fA is 1.58 times that of its off devices alone, both
+near the simulator floor, so ``make compare`` at commit fc8fa28 exits
+non-zero after writing its figures. It has no delay estimate, because it
+switches at its trip point rather than at VDD/2 and both of its networks
+conduct with the gate at VDD/2. The comparison at sf and fs that sets its
+``step_ns`` (section 4.3) stops on the energy check at sf, where the
+simulated 4.81 fJ is 1.92 times the estimate of 2.50 fJ.
 
 6 Characterisation
 ==================

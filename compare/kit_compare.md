@@ -147,22 +147,22 @@ The half period, the 10 % to 90 % transition times at the input and output of th
 
 | Cell | Corner | Half period (us) | Transients | Input rise (ns) | Input fall (ns) | Output rise (ns) | Output fall (ns) | Leakage share (fJ) | Mean leakage (pA) | At gmin/100 (pA) | Wall (s) |
 |------|--------|-----------------:|-----------:|----------------:|----------------:|-----------------:|-----------------:|-------------------:|------------------:|-----------------:|---------:|
-| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 18.15 |
-| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 22.13 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 22.56 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 20.07 |
-| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 21.55 |
-| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 19.76 |
-| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 21.31 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 23.91 |
-| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 25.03 |
-| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 21.05 |
-| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 23.8 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 24.7 |
-| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 23.1 |
-| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 24.71 |
-| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 22.56 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 20.07 |
+| kisma__inv_1 | tt_025C_0v40 | 5 | 2 | 264.5 | 155.4 | 922.2 | 522 | 0.01345 | 3.363 | 3.363 | 9.941 |
+| kisma__inv_1 | ss_n40C_0v40 | 1000 | 2 | 5.784e+04 | 2.08e+04 | 2e+05 | 6.568e+04 | 0.0002318 | 0.0002897 | 0.0002377 | 10.42 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 9.694 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 9.802 |
+| kisma__nand3_1 | tt_025C_0v40 | 50 | 2 | 1517 | 1098 | 4029 | 2665 | 0.01079 | 0.1474 | 0.1473 | 12.37 |
+| kisma__nand3_1 | ss_n40C_0v40 | 1e+04 | 2 | 3.29e+05 | 3.028e+05 | 8.107e+05 | 7.064e+05 | 0.0008674 | 0.0001069 | 3.079e-05 | 12.33 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | 500 | 2 | 1.735e+04 | 9080 | 4.335e+04 | 1.945e+04 | 0.005003 | 0.0108 | 0.01071 | 10.96 |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | 5e+06 | 2 | 2e+08 | 1.642e+06 | 4.289e+08 | 5.404e+07 | 0.3261 | 7.741e-05 | none | 15.09 |
+| kisma__nor3_1 | tt_025C_0v40 | 10 | 2 | 683 | 82.69 | 1830 | 326.1 | 0.01228 | 1.407 | 1.407 | 12.34 |
+| kisma__nor3_1 | ss_n40C_0v40 | 5000 | 2 | 1.649e+05 | 3796 | 4.057e+05 | 4.446e+04 | 0.001294 | 0.0001893 | 0.000111 | 12.97 |
+| sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | 1000 | 2 | 6.399e+04 | 2317 | 1.442e+05 | 2.172e+04 | 0.02561 | 0.009092 | 0.009017 | 12.5 |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | 2e+07 | 2 | 7.459e+08 | 9.848e+06 | 1.617e+09 | 1.95e+08 | 1.568 | 6.722e-05 | none | 14.42 |
+| kisma__stinv_1 | tt_025C_0v40 | 50 | 2 | 659.4 | 968.7 | 1787 | 2665 | 0.104 | 2.6 | 2.6 | 12.77 |
+| kisma__stinv_1 | ss_n40C_0v40 | 1e+04 | 2 | 1.42e+05 | 2.54e+05 | 3.577e+05 | 6.342e+05 | 0.002719 | 0.0003399 | 0.0001419 | 12.84 |
+| sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | 200 | 2 | 1.203e+04 | 1632 | 3.572e+04 | 6775 | 0.00182 | 0.01137 | 0.01134 | 9.694 |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | 2e+06 | 2 | 1.403e+08 | 5.1e+05 | 3.594e+08 | 3.68e+07 | 0.07355 | 4.597e-05 | 8.674e-06 | 9.802 |
 
 ## 5. Hand Checks
 
@@ -216,26 +216,26 @@ The dynamic energy is the charge that the four loads take over the output rise p
 
 ### 5.3 Leakage
 
-One state of each cell is simulated a second time. The state has every input at the level that turns the series network on (high for INV and NAND, low for NOR), so each device of the parallel network is off with the full supply across it. Those devices are copied from the extracted netlist and biased alone, with the gate, drain, source and body at the levels that they have in the cell. In a Schmitt cell the feedback devices hold the middle of each stack at a rail, so the rail-side device of the off stack and the off feedback device carry the leakage. A state whose leakage is set by gmin (section 4) is not checked, and its ratio is left blank.
+One state of each cell is simulated a second time. The state has every input at the level that turns the series network on (high for INV and NAND, low for NOR), so each device of the parallel network is off with the full supply across it. Those devices are copied from the extracted netlist and biased alone, with the gate, drain, source and body at the levels that they have in the cell. In a Schmitt cell the feedback devices hold the middle of each stack at a rail, so the rail-side device of the off stack and the off feedback device carry the leakage.
 
 | Cell | Corner | State | Devices alone (pA) | Cell (pA) | Ratio |
 |------|--------|-------|-------------------:|----------:|------:|
 | kisma__inv_1 | tt_025C_0v40 | A1 | 6.004 | 6.005 | 1.00 |
-| kisma__inv_1 | ss_n40C_0v40 | A1 | 0.0002342 | 0.0002325 | set by gmin |
+| kisma__inv_1 | ss_n40C_0v40 | A1 | 0.0002342 | 0.0002325 | 0.99 |
 | sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | A1 | 0.001679 | 0.001681 | 1.00 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | set by gmin |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | 1.00 |
 | kisma__nand3_1 | tt_025C_0v40 | A1B1C1 | 0.3376 | 0.3376 | 1.00 |
-| kisma__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001322 | 0.0001318 | set by gmin |
+| kisma__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001322 | 0.0001318 | 1.00 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_0v40 | A1B1C1 | 0.003959 | 0.003955 | 1.00 |
-| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001058 | 0.0001145 | set by gmin |
+| sky130_fd_sc_hd__nand3_1 | ss_n40C_0v40 | A1B1C1 | 0.0001058 | 0.0001145 | 1.08 |
 | kisma__nor3_1 | tt_025C_0v40 | A0B0C0 | 0.5325 | 0.5325 | 1.00 |
-| kisma__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0004814 | 0.0004996 | set by gmin |
+| kisma__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0004814 | 0.0004996 | 1.04 |
 | sky130_fd_sc_hd__nor3_1 | tt_025C_0v40 | A0B0C0 | 0.06236 | 0.06235 | 1.00 |
-| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0001448 | 0.0001527 | set by gmin |
+| sky130_fd_sc_hd__nor3_1 | ss_n40C_0v40 | A0B0C0 | 0.0001448 | 0.0001527 | 1.05 |
 | kisma__stinv_1 | tt_025C_0v40 | A1 | 2.743 | 2.477 | 0.90 |
-| kisma__stinv_1 | ss_n40C_0v40 | A1 | 0.000212 | 0.0003355 | set by gmin |
+| kisma__stinv_1 | ss_n40C_0v40 | A1 | 0.000212 | 0.0003355 | 1.58 |
 | sky130_fd_sc_hd__inv_1 | tt_025C_0v40 | A1 | 0.001679 | 0.001681 | 1.00 |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | set by gmin |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_0v40 | A1 | 3.99e-05 | 3.99e-05 | 1.00 |
 
 ## 6. Reproduction
 
@@ -243,4 +243,4 @@ The figures come from the commands below, run from the project root on the extra
 
 | Command | Commit | Runs |
 |---------|--------|------|
-| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | 1ebd714 | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
+| `compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 --jobs 4 --work build/compare kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1` | fc8fa28 | kisma__inv_1 at tt_025C_0v40, kisma__inv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40, kisma__nand3_1 at tt_025C_0v40, kisma__nand3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nand3_1 at tt_025C_0v40, sky130_fd_sc_hd__nand3_1 at ss_n40C_0v40, kisma__nor3_1 at tt_025C_0v40, kisma__nor3_1 at ss_n40C_0v40, sky130_fd_sc_hd__nor3_1 at tt_025C_0v40, sky130_fd_sc_hd__nor3_1 at ss_n40C_0v40, kisma__stinv_1 at tt_025C_0v40, kisma__stinv_1 at ss_n40C_0v40, sky130_fd_sc_hd__inv_1 at tt_025C_0v40, sky130_fd_sc_hd__inv_1 at ss_n40C_0v40 |
