@@ -21,7 +21,11 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIG   := signoff/kisma.toml
 
 CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 \
-         kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1
+         kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1 kisma__dfrlc_1
+
+# Cells of the Liberty. The flop is drawn, extracted and modelled in
+# Verilog, but its ff group and timing arcs are not characterised yet.
+LIB_CELLS := $(filter-out kisma__dfrlc_1,$(CELLS))
 
 # Liberty corners; the typical one gives the Verilog delays
 CORNERS := tt_025C_0v40 ss_n40C_0v40 ff_125C_0v40
@@ -32,7 +36,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract lib verilog block compare test unit tapspace clean
+.PHONY: all layout lef views extract lib verilog block compare test unit tapspace flopvectors clean
 
 all: views block
 
@@ -90,8 +94,8 @@ build/char/$(1)/fo4.tcl: build/extracted/.stamp $(CHAR_SRC)
 build/char/$(1)/%.tcl: build/char/$(1)/fo4.tcl build/extracted/.stamp $(CHAR_SRC)
 	$(CHAR) cell $(1) $$*
 
-build/lib/kisma__$(1).lib: $(CELLS:%=build/char/$(1)/%.tcl) $(BUILT_LEF)
-	$(CHAR) lib $(1) $(CELLS)
+build/lib/kisma__$(1).lib: $(LIB_CELLS:%=build/char/$(1)/%.tcl) $(LIB_CELLS:%=build/lef/%.lef)
+	$(CHAR) lib $(1) $(LIB_CELLS)
 
 lib/kisma__$(1).lib: build/lib/kisma__$(1).lib
 	@mkdir -p lib
@@ -104,8 +108,11 @@ lib: $(LIBS)
 # ------------------------------------------------------------ Verilog
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-# Ports in the schematic's order, function and delays from the typical Liberty
-build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl char/netlist.tcl
+# Ports in the schematic's order, function and delays from the typical
+# Liberty. A flop that the Liberty does not hold yet takes its function
+# from char/cells.tcl and is written without delays.
+build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl \
+                   char/netlist.tcl char/cells.tcl
 	tclsh char/verilog.tcl build/lib/kisma__$(TYPICAL).lib $* cells/$*/$*.spice $@
 
 verilog: $(VERILOG)
@@ -165,9 +172,18 @@ tapspace: layout
 	    --distance $(TAP_DISTANCE) $(filter-out build/gds/kisma__tap_1.gds,$(GDS)) \
 	    | tee build/tapspace.txt
 
+# The flop's vectors at every corner on a 200 ns time step. signoff steps
+# the flop's logic deck at up to 0.5 ms, and at ff_125C_0v40 that step
+# flips the latches, so this run stands in for that corner; ff is repeated
+# at 50 ns and must agree.
+flopvectors: build/extracted/.stamp
+	@mkdir -p build/flop_vectors
+	$(PYTHON) benches/flop_vectors.py --netlist build/extracted/kisma__dfrlc_1.spice \
+	    --work build/flop_vectors --repeat ff | tee build/flop_vectors/report.txt
+
 # The committed views are left as they are, so that rebuilt compares them
 # with what this run built
-test: layout lib verilog block unit tapspace
+test: layout lib verilog block unit tapspace flopvectors
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

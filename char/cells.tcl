@@ -12,6 +12,14 @@ namespace eval char {
         kisma__stinv_1 {Y  "!A"}
         kisma__tie_1   {HI "1"  LO "0"}
     }
+
+    # Flops, in the terms of a Liberty ff group. The clear is asynchronous
+    # and wins over the clock.
+    variable sequential {
+        kisma__dfrlc_1 {Q {state IQ clocked_on CLK next_state D clear !RESET_B}}
+    }
+    variable sequential_keys {state clocked_on next_state clear}
+    variable sequential_needed {state clocked_on next_state}
 }
 
 proc char::outputs {cell} {
@@ -104,4 +112,86 @@ proc char::when {state} {
         lappend terms [expr {$value ? $name : "!$name"}]
     }
     return [join $terms &]
+}
+
+# ------------------------------------------------------------ sequential
+# Each output of a flop with its ff terms, or an empty list for a cell
+# that has none
+proc char::sequential {cell} {
+    variable sequential
+    variable sequential_keys
+    variable sequential_needed
+    if {![dict exists $sequential $cell]} {
+        return {}
+    }
+    set description [dict get $sequential $cell]
+    set what "char: $cell: sequential description"
+    if {[catch {llength $description} count] || $count == 0 || $count % 2} {
+        error "$what \"$description\" is not a list of outputs, each with its ff terms"
+    }
+    set states {}
+    foreach {output terms} $description {
+        if {[catch {llength $terms} count] || $count % 2} {
+            error "$what of $output \"$terms\" is not a list of keys and values"
+        }
+        foreach key [dict keys $terms] {
+            if {$key ni $sequential_keys} {
+                error "$what of $output has the unknown key $key;\
+                    the keys are [join $sequential_keys {, }]"
+            }
+        }
+        foreach key $sequential_needed {
+            if {![dict exists $terms $key] || [string trim [dict get $terms $key]] eq ""} {
+                error "$what of $output has no $key"
+            }
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $terms state]]} {
+            error "$what of $output names the state \"[dict get $terms state]\", which is no identifier"
+        }
+        if {[dict get $terms state] in $states} {
+            error "$what of $output takes the state [dict get $terms state] of another output"
+        }
+        lappend states [dict get $terms state]
+    }
+    return $description
+}
+
+# The inputs of a flop: its signal ports that are no output. Every pin
+# that a term names must be one of them, and next_state may also name
+# the output's own state.
+proc char::sequential_inputs {cell signals} {
+    set description [sequential $cell]
+    set outputs [dict keys $description]
+    foreach output $outputs {
+        if {$output ni $signals} {
+            error "char: $cell: sequential output $output is no signal port of the netlist"
+        }
+    }
+    set inputs [lmap signal $signals {
+        if {$signal in $outputs} continue
+        set signal
+    }]
+
+    foreach {output terms} $description {
+        set state [dict get $terms state]
+        if {$state in $signals} {
+            error "char: $cell: the state $state of $output has the name of a port"
+        }
+        dict for {key value} $terms {
+            if {$key eq "state"} {
+                continue
+            }
+            set allowed $inputs
+            if {$key eq "next_state"} {
+                lappend allowed $state
+            }
+            foreach name [function_inputs $value] {
+                if {$name ni $allowed} {
+                    error "char: $cell: $key \"$value\" of $output names $name,\
+                        which is not an input of the cell"
+                }
+            }
+        }
+    }
+    return $inputs
 }

@@ -2,7 +2,7 @@
 # verilog.tcl               cell Verilog models from the typical Liberty
 # ======================================================================
 
-foreach part {netlist libread} {
+foreach part {netlist libread cells} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
@@ -206,7 +206,6 @@ proc char::verilog_model {library cell ports} {
     }
 
     # directions
-    set signals {}
     set inputs {}
     set outputs {}
     set directions {}
@@ -215,7 +214,6 @@ proc char::verilog_model {library cell ports} {
             dict set directions $port inout
             continue
         }
-        lappend signals $port
         if {![dict exists $pins $port direction]} {
             error "char: $cell: pin $port has no direction"
         }
@@ -231,36 +229,7 @@ proc char::verilog_model {library cell ports} {
             lappend outputs $port
         }
     }
-    set last [lindex $ports end]
-    if {$last in $verilog_power && [llength $signals] > 0} {
-        error "char: $cell: the netlist's port list ends in power pin $last after signal\
-            pins, so the model would not parse without USE_POWER_PINS"
-    }
-
-    # port list
-    set width 0
-    foreach direction [dict values $directions] {
-        set width [expr {max($width, [string length $direction])}]
-    }
-    set lines {}
-    set inside 0
-    set count [llength $ports]
-    foreach port $ports {
-        incr count -1
-        set power [expr {$port in $verilog_power}]
-        if {$power && !$inside} {
-            lappend lines "`ifdef USE_POWER_PINS"
-        } elseif {!$power && $inside} {
-            lappend lines "`endif"
-        }
-        set inside $power
-        set comma [expr {$count > 0 ? "," : ""}]
-        lappend lines [format "    %-*s %s%s" $width [dict get $directions $port] $port $comma]
-    }
-    if {$inside} {
-        lappend lines "`endif"
-    }
-    lappend lines ");"
+    set lines [verilog_port_list $cell $ports $directions]
 
     # functions
     foreach port $outputs {
@@ -302,7 +271,123 @@ proc char::verilog_model {library cell ports} {
             the middle of each table."
         lappend lines "" "    // $note" "    specify" {*}$paths "    endspecify"
     }
+    return [verilog_module $cell $lines]
+}
 
+# ------------------------------------------------------------ flop model
+# A term that gives an edge: one input pin, or its inverse for the
+# falling edge. Returns {edge pin}.
+proc char::verilog_edge {cell output key term inputs} {
+    if {![regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $term -> inverse pin]
+            || $pin ni $inputs} {
+        error "char: $cell: $key \"$term\" of $output must be one input pin or its\
+            inverse, which gives the model an edge"
+    }
+    return [list [expr {$inverse eq "!" ? "negedge" : "posedge"}] $pin]
+}
+
+proc char::verilog_sequential {cell ports description} {
+    variable verilog_power
+    set signals {}
+    foreach port $ports {
+        if {$port ni $verilog_power} {
+            lappend signals $port
+        }
+    }
+    set inputs [sequential_inputs $cell $signals]
+
+    set directions {}
+    foreach port $ports {
+        if {$port in $verilog_power} {
+            dict set directions $port inout
+        } elseif {$port in $inputs} {
+            dict set directions $port input
+        } else {
+            dict set directions $port output
+        }
+    }
+    set lines [verilog_port_list $cell $ports $directions]
+
+    # states
+    foreach {output terms} $description {
+        lappend lines "    reg [dict get $terms state];"
+    }
+    foreach {output terms} $description {
+        set state [dict get $terms state]
+        lassign [verilog_edge $cell $output clocked_on [dict get $terms clocked_on] $inputs] \
+            clock_edge clock
+        set events [list "$clock_edge $clock"]
+        set next [verilog_function [dict get $terms next_state] [concat $inputs $state] \
+            "$cell: next_state of $output"]
+        lappend lines ""
+        if {[dict exists $terms clear]} {
+            lassign [verilog_edge $cell $output clear [dict get $terms clear] $inputs] \
+                clear_edge clear
+            if {$clear eq $clock} {
+                error "char: $cell: $output has $clock as both its clock and its clear"
+            }
+            lappend events "$clear_edge $clear"
+            set asserted [expr {$clear_edge eq "negedge" ? "!$clear" : $clear}]
+            lappend lines "    always @([join $events { or }]) begin" \
+                "        if ($asserted)" \
+                "            $state <= 1'b0;" \
+                "        else" \
+                "            $state <= $next;" \
+                "    end"
+        } else {
+            lappend lines "    always @([join $events { or }])" "        $state <= $next;"
+        }
+    }
+
+    # outputs
+    lappend lines ""
+    foreach {output terms} $description {
+        lappend lines "    assign $output = [dict get $terms state];"
+    }
+    lappend lines "" "    // No specify block, as the typical Liberty does not hold this cell yet"
+    return [verilog_module $cell $lines]
+}
+
+# ------------------------------------------------------------ module text
+proc char::verilog_port_list {cell ports directions} {
+    variable verilog_power
+    set signals 0
+    foreach port $ports {
+        incr signals [expr {$port ni $verilog_power}]
+    }
+    set last [lindex $ports end]
+    if {$last in $verilog_power && $signals > 0} {
+        error "char: $cell: the netlist's port list ends in power pin $last after signal\
+            pins, so the model would not parse without USE_POWER_PINS"
+    }
+
+    set width 0
+    foreach direction [dict values $directions] {
+        set width [expr {max($width, [string length $direction])}]
+    }
+    set lines {}
+    set inside 0
+    set count [llength $ports]
+    foreach port $ports {
+        incr count -1
+        set power [expr {$port in $verilog_power}]
+        if {$power && !$inside} {
+            lappend lines "`ifdef USE_POWER_PINS"
+        } elseif {!$power && $inside} {
+            lappend lines "`endif"
+        }
+        set inside $power
+        set comma [expr {$count > 0 ? "," : ""}]
+        lappend lines [format "    %-*s %s%s" $width [dict get $directions $port] $port $comma]
+    }
+    if {$inside} {
+        lappend lines "`endif"
+    }
+    lappend lines ");"
+    return $lines
+}
+
+proc char::verilog_module {cell lines} {
     set rule "// [string repeat = 70]"
     set head [list $rule \
         "// [format %-25s $cell.v] cell model, generated by char/verilog.tcl" \
@@ -311,11 +396,21 @@ proc char::verilog_model {library cell ports} {
     return "[join [concat $head $lines $tail] \n]\n"
 }
 
+# ------------------------------------------------------------ generator
+# A flop may be written before the Liberty holds it. Every other cell
+# takes its function from the Liberty and must be there.
 proc char::verilog_generate {liberty cell netlist} {
     set library [read_liberty $liberty]
-    liberty_cell $library $cell
-    set ports [verilog_ports $netlist $cell]
-    return [verilog_model $library $cell $ports]
+    set description [sequential $cell]
+    if {[llength $description] == 0} {
+        liberty_cell $library $cell
+        return [verilog_model $library $cell [verilog_ports $netlist $cell]]
+    }
+    if {$cell in [liberty_cells $library]} {
+        error "char: $cell: $liberty holds this flop, and the model cannot take\
+            a flop's delays from the Liberty yet"
+    }
+    return [verilog_sequential $cell [verilog_ports $netlist $cell] $description]
 }
 
 # ------------------------------------------------------------ command line

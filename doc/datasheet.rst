@@ -100,6 +100,12 @@ The cells built so far are listed below. Areas are those that
      - six-transistor Schmitt inverter, every device 0.42/0.15: the two A
        stacks in the lower half and the two feedback devices in the upper
        half
+   * - ``kisma__dfrlc_1``
+     - 13
+     - 32.53
+     - master-slave flop with active-low clear, 26 devices of 0.42 um
+       width: clock inverters and master in the lower half, slave and
+       output inverter in the upper half (section 2.1)
 
 Both gates keep their devices in the lower row and the VPWR band and
 contact their inputs in the upper row. The lengthened devices set the
@@ -203,6 +209,91 @@ which is what makes the cell five sites wide. The pins are A (input, li1,
 0.17 x 1.69 um over VGND's column) and Y (output, li1, the column from
 the nFET stack to the feedback gate contact), with the supplies as in the
 other cells.
+
+2.1 Flop
+--------
+
+``kisma__dfrlc_1`` is a static master-slave flop that captures D on the
+rising edge of CLK and clears Q asynchronously while RESET_B is low. CLK
+drives one minimum inverter, whose output clkn drives a second inverter
+for clkp, so the CLK pin sees two gates and nothing else. The master is
+open while CLK is low. Its input gate passes D to m1, a NAND of m1 and
+RESET_B drives m2, and an inverter of m2 closes the loop back to m1
+through a feedback gate that conducts only while CLK is high. The slave
+is open while CLK is high. Its input gate passes m2 to s1, an inverter
+drives s2, and a NAND of s2 and RESET_B closes the loop to s1 through a
+feedback gate that conducts only while CLK is low. In each latch the
+input gate and the feedback gate are never on together, so no gate
+drives against a keeper. Q is an inverter of s1, which keeps the load on
+Q out of the slave loop.
+
+RESET_B enters both NANDs. With the clock low the slave holds, and its
+NAND drives s1 high through the open feedback gate while the master NAND
+holds m2 high. With the clock high the slave is open to m2, which the
+master NAND holds high. Either way s1 is high and Q low, and releasing
+RESET_B at either clock level leaves both loops in the cleared state
+with no race between them.
+
+The pins are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge active; li1 over the A inverter's contact,
+       0.17 x 0.44 um
+   * - D
+     - input
+     - data; li1 column beside the master input gate
+   * - RESET_B
+     - input
+     - asynchronous clear of Q, active low; li1 in the upper half
+   * - Q
+     - output
+     - li1 column of the output inverter's drains
+   * - VPWR, VGND
+     - supply
+     - met1 rails as in every cell
+
+Every device is 0.42 um wide. The clock inverters, the nFETs and the
+output inverter are 0.15 um long, and every pFET inside the two latches
+is 0.22 um long. At fs a 0.15 um pFET that is off leaks about as much as
+a stack of two 0.42 um nFETs carries, so with short pFETs the master NAND
+could not pull m2 below 0.36 V. The longer pFET also centres each latch
+stage's switching point between sf and fs, which is what gives the
+loops their margin with every nFET at the minimum width (section 4.4).
+
+The lower half holds the clock inverters and the master, and the upper
+half holds the slave and the output inverter. The master input gate and
+feedback gate are placed so that each poly column carries one clock
+phase, clkn on one and clkp on the other, and each column runs on
+through the upper half, where it carries the same phase for the slave's
+gates. m2 and RESET_B reach the upper half on the poly of the lower gates
+that they drive, through a space left in the upper pFET row. The cell is
+13 sites (32.53 um2), against 20 single-height sites (25.0 um2) for the
+kit's ``sky130_fd_sc_hd__dfrtp_1``, so it misses the nine-site target of
+section 5 and stands in ``signoff/pending``.
+
+``signoff`` ``logic`` runs the flop's own vectors (clock a 1 and a 0
+through, clear with the clock low and high, release the clear) with a
+step of 3 ms, above its slowest CLK to Q of 1.37 ms at ss_n40C_0v40
+(extracted, 2 fF load, Q settled within 10 % of the rail; 7.4 us at tt).
+The extracted flop passes at tt, ss, sf and fs. At ff_125C_0v40
+``signoff`` integrates with a maximum time step of 0.5 ms, a sixth of the
+vector step, while the latches switch in about 0.1 us there, and it finds
+Q high after step 12 where the model gives 0. The same deck with a
+maximum step of 5 us or 1 us agrees with the model at every step. The
+own check ``make flopvectors`` (``benches/flop_vectors.py``) runs the
+same vectors with 25 us edges on a 200 ns step at all five corners,
+repeats ff at 50 ns and requires the two to agree, and stands in for that
+corner. With a 1 us step its ff run also went wrong, at step 4, which
+is the step size at which the latches' regeneration is no longer
+resolved.
 
 3 Tap Spacing
 =============

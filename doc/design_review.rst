@@ -63,7 +63,9 @@ it is built.
        both sides and a run that never crosses VDD/2; ``signoff`` ``arcs``
        re-simulates every corner's tables and ``logic`` runs with the
        Liberty step at tt, ss and ff and ``step_ns`` at sf and fs
-       (datasheet, section 6.1).
+       (datasheet, section 6.1). The flop has no Liberty yet, so its own
+       ``step_ns`` of 3 ms steps its vectors at every corner, above its
+       slowest CLK to Q of 1.37 ms (ss_n40C_0v40, extracted, 2 fF).
    * - R4
      - high
      - The default gmin of 1e-12 S adds a current as large as a device's
@@ -86,7 +88,8 @@ it is built.
      - A clock-pin limit of 1.0 fF is below any static CMOS input.
      - The limit is 1.2 fF in the locked limits.
      - ``spec:clock_cap_dfrlc_1`` and a gate-charge hand calculation, with
-       the flop (pending).
+       the clock pin bench (pending). The flop is drawn with one minimum
+       inverter on CLK (datasheet, section 2.1).
    * - R6
      - high
      - At fs and 125 C a minimum pFET leaks more than a minimum nFET
@@ -177,8 +180,12 @@ the design as it stands, with the shortest run that shows it.
    * - S2
      - The master and slave loops of the flop have no noise margin row and
        are not in the mismatch runs.
-     - Held for the plan; the flop is not built yet.
-     - ``benches:flop_loop_mec`` in ``signoff/pending``.
+     - Each loop keeps the pair margin with every device at 0.42 um by
+       0.22 um pFETs inside the latches.
+     - A design check in ``study/sizing/flop.py`` forces the storage nets
+       of a copy of the schematic in each holding phase. The signed rows
+       come with the loop bench (``benches:flop_loop_mec`` in
+       ``signoff/pending``).
    * - S3
      - The macro has no Liberty, so a hold race at DIN against a user's flop
        on the same clock goes unseen.
@@ -225,8 +232,9 @@ their coverage are listed below.
        a slowest FO4 delay of 30.2 us (``kisma__nand3_1`` falling at fs;
        datasheet, section 4.2) and 29.6 us for ``kisma__stinv_1`` falling
        at fs (section 4.3); ``signoff`` ``logic`` passes at sf and fs for
-       every cell. The flop and the macro set their own with those cells
-       (pending).
+       every cell. The flop sets ``step_ns`` to 3 ms, above its slowest
+       CLK to Q of 1.37 ms, and passes ``logic`` at sf and fs. The macro
+       sets its own when it is built (pending).
    * - T3
      - high
      - No release could be cut while comparison rows stood for cells that
@@ -243,8 +251,9 @@ their coverage are listed below.
      - The flop must fit in 9 double-height sites.
      - ``compare/kit_compare.py`` reads every kit cell's size from the
        kit's LEF and fails on a missing macro or a garbled SIZE
-       (``tests/test_compare.py``). The flop's comparison comes with the
-       flop (pending).
+       (``tests/test_compare.py``). The drawn flop takes 13 sites
+       (32.53 um2) against 25.0 um2, which misses the nine sites and
+       stands as ``compare:kisma__dfrlc_1:area`` in ``signoff/pending``.
    * - T5
      - medium
      - The budget summed past 60 minutes on two cores.

@@ -21,7 +21,7 @@ TECH_LEF = PLATFORM / "lef" / "sky130_fd_sc_hd.tlef"
 MAP = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.map"
 CELLS = ["kisma__tap_1", "kisma__tie_1", "kisma__fill_1", "kisma__fill_2",
          "kisma__fill_4", "kisma__fill_8", "kisma__inv_1", "kisma__nand3_1",
-         "kisma__nor3_1", "kisma__stinv_1"]
+         "kisma__nor3_1", "kisma__stinv_1", "kisma__dfrlc_1"]
 LEFS = [BUILD / "lef" / f"{cell}.lef" for cell in CELLS]
 GDS = [BUILD / "gds" / f"{cell}.gds" for cell in CELLS]
 

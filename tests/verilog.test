@@ -41,6 +41,23 @@ proc models::assigns {text} {
     return [regexp -all -inline {assign [^;]*;} $text]
 }
 
+# Text between the port list and endmodule
+proc models::body {text} {
+    regexp {\);\n(.*)\nendmodule} $text -> body
+    return $body
+}
+
+# Generates the test flop with its own sequential description
+proc models::flop {description} {
+    set saved $char::sequential
+    dict set char::sequential kisma__flop_1 $description
+    try {
+        return [generate inv.lib kisma__flop_1 flop.spice]
+    } finally {
+        set char::sequential $saved
+    }
+}
+
 # Runs the script in its own tclsh; returns {status stderr}
 proc models::run {arguments} {
     variable script
@@ -296,5 +313,120 @@ test verilog-5.17 {netlist port that the Liberty lacks} -setup {
 } -cleanup {
     removeFile extra_port.spice
 } -returnCodes error -match glob -result {char: kisma__inv_1: port B of the netlist is no pin in *inv.lib}
+
+# ------------------------------------------------------------ flops
+test verilog-6.1 {flop model without the flop in the Liberty, byte for byte} -body {
+    models::generate inv.lib kisma__dfrlc_1 flop.spice
+} -result [models::expected dfrlc.v]
+test verilog-6.2 {clear is in the edge list and wins over the clock} {
+    set text [models::generate inv.lib kisma__dfrlc_1 flop.spice]
+    list [regexp -line {^    always @\(posedge CLK or negedge RESET_B\) begin$} $text] \
+        [regexp {if \(!RESET_B\)\n +IQ <= 1'b0;\n +else\n +IQ <= D;} $text] \
+        [models::assigns $text] [regexp -line {^\s*(end)?specify$} $text]
+} {1 1 {{assign Q = IQ;}} 0}
+test verilog-6.3 {the model says why it has no delays} {
+    set text [models::generate inv.lib kisma__dfrlc_1 flop.spice]
+    regexp -all -line {^    // .*Liberty does not hold this cell} $text
+} 1
+test verilog-6.4 {command line writes the flop model} -setup {
+    set out [makeDirectory verilog_out]
+} -body {
+    set target [file join $out kisma__dfrlc_1.v]
+    set result [models::run [list [models::path inv.lib] kisma__dfrlc_1 [models::path flop.spice] $target]]
+    set f [open $target]
+    set text [read $f]
+    close $f
+    list $result [expr {$text eq [models::expected dfrlc.v]}]
+} -cleanup {
+    removeDirectory verilog_out
+} -result {{0 {}} 1}
+test verilog-6.5 {falling clock, active-high clear, next state that reads the state} {
+    models::body [models::flop {Q {state IQ clocked_on !CLK_N next_state "(D&EN)|(IQ&!EN)" clear RESET}}]
+} {    reg IQ;
+
+    always @(negedge CLK_N or posedge RESET) begin
+        if (RESET)
+            IQ <= 1'b0;
+        else
+            IQ <= (D&EN)|(IQ&~EN);
+    end
+
+    assign Q = IQ;
+
+    // No specify block, as the typical Liberty does not hold this cell yet}
+test verilog-6.6 {flop without a clear has the clock alone in its edge list} {
+    models::body [models::flop {Q {state IQ clocked_on CLK_N next_state D}}]
+} {    reg IQ;
+
+    always @(posedge CLK_N)
+        IQ <= D;
+
+    assign Q = IQ;
+
+    // No specify block, as the typical Liberty does not hold this cell yet}
+test verilog-6.7 {the flop's description in char/cells.tcl} {
+    list [char::sequential kisma__dfrlc_1] [char::sequential kisma__inv_1]
+} {{Q {state IQ clocked_on CLK next_state D clear !RESET_B}} {}}
+test verilog-6.8 {ports that are no output of the description are inputs} {
+    char::sequential_inputs kisma__dfrlc_1 {CLK D RESET_B Q}
+} {CLK D RESET_B}
+
+# ------------------------------------------------------------ flop refusals
+test verilog-7.1 {description with a key and no value} -body {
+    models::flop {Q {state IQ clocked_on CLK next_state}}
+} -returnCodes error -result {char: kisma__flop_1: sequential description of Q "state IQ clocked_on CLK next_state" is not a list of keys and values}
+test verilog-7.2 {description that is no Tcl list} -body {
+    models::flop {Q "state IQ}
+} -returnCodes error -match glob -result {char: kisma__flop_1: sequential description "Q "state IQ" is not a list of outputs*}
+test verilog-7.3 {description without clocked_on} -body {
+    models::flop {Q {state IQ next_state D clear RESET}}
+} -returnCodes error -result {char: kisma__flop_1: sequential description of Q has no clocked_on}
+test verilog-7.4 {description without a state} -body {
+    models::flop {Q {clocked_on CLK_N next_state D}}
+} -returnCodes error -result {char: kisma__flop_1: sequential description of Q has no state}
+test verilog-7.5 {next_state names the output} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state !Q}}
+} -returnCodes error -result {char: kisma__flop_1: next_state "!Q" of Q names Q, which is not an input of the cell}
+test verilog-7.6 {next_state names a pin the cell does not have} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state D&SE}}
+} -returnCodes error -result {char: kisma__flop_1: next_state "D&SE" of Q names SE, which is not an input of the cell}
+test verilog-7.7 {clear names a power pin} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state D clear !VPWR}}
+} -returnCodes error -result {char: kisma__flop_1: clear "!VPWR" of Q names VPWR, which is not an input of the cell}
+test verilog-7.8 {unknown key} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state D preset EN}}
+} -returnCodes error -result {char: kisma__flop_1: sequential description of Q has the unknown key preset; the keys are state, clocked_on, next_state, clear}
+test verilog-7.9 {clocked_on that gives no single edge} -body {
+    models::flop {Q {state IQ clocked_on CLK_N&EN next_state D}}
+} -returnCodes error -match glob -result {char: kisma__flop_1: clocked_on "CLK_N&EN" of Q must be one input pin or its inverse*}
+test verilog-7.10 {clock and clear on one pin} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state D clear !CLK_N}}
+} -returnCodes error -result {char: kisma__flop_1: Q has CLK_N as both its clock and its clear}
+test verilog-7.11 {output that is no port of the netlist} -body {
+    models::flop {QN {state IQ clocked_on CLK_N next_state D}}
+} -returnCodes error -result {char: kisma__flop_1: sequential output QN is no signal port of the netlist}
+test verilog-7.12 {state with the name of a port} -body {
+    models::flop {Q {state D clocked_on CLK_N next_state EN}}
+} -returnCodes error -result {char: kisma__flop_1: the state D of Q has the name of a port}
+test verilog-7.13 {garbled next_state} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state (D&EN}}
+} -returnCodes error -result {char: kisma__flop_1: next_state of Q "(D&EN": the function ends early}
+test verilog-7.14 {a Liberty that holds the flop is not yet read for its delays} -body {
+    models::generate flop.lib kisma__dfrlc_1 flop.spice
+} -returnCodes error -match glob -result {char: kisma__dfrlc_1: *flop.lib holds this flop, and the model cannot take a flop's delays from the Liberty yet}
+test verilog-7.15 {flop with a missing Liberty file} -body {
+    models::generate missing.lib kisma__dfrlc_1 flop.spice
+} -returnCodes error -match glob -result {char: cannot read the Liberty file *missing.lib}
+test verilog-7.16 {combinational cell absent from the Liberty still fails} -body {
+    models::generate physical.lib kisma__inv_1 inv.spice
+} -returnCodes error -match glob -result {char: no cell kisma__inv_1 in *physical.lib}
+test verilog-7.17 {the flop's description is left as it was} -body {
+    catch {models::flop {Q {state IQ}}}
+    list [dict exists $char::sequential kisma__flop_1] [dict keys $char::sequential]
+} -result {0 kisma__dfrlc_1}
+
+test verilog-7.18 {two outputs on one state} -body {
+    models::flop {Q {state IQ clocked_on CLK_N next_state D} D {state IQ clocked_on CLK_N next_state EN}}
+} -returnCodes error -result {char: kisma__flop_1: sequential description of D takes the state IQ of another output}
 
 cleanupTests
