@@ -262,7 +262,7 @@ The pins are given in the table below.
 
 Every device is 0.42 um wide. The clock inverters, the nFETs and the
 output inverter are 0.15 um long, and every pFET inside the two latches
-is 0.22 um long. At fs a 0.15 um pFET that is off leaks about as much as
+is 0.20 um long. At fs a 0.15 um pFET that is off leaks about as much as
 a stack of two 0.42 um nFETs carries, so with short pFETs the master NAND
 could not pull m2 below 0.36 V. The longer pFET also centres each latch
 stage's switching point between sf and fs, which is what gives the
@@ -281,8 +281,8 @@ section 5 and stands in ``signoff/pending``.
 
 ``signoff`` ``logic`` runs the flop's own vectors (clock a 1 and a 0
 through, clear with the clock low and high, release the clear) with a
-step of 3 ms, above its slowest CLK to Q of 1.37 ms at ss_n40C_0v40
-(extracted, 2 fF load, Q settled within 10 % of the rail; 7.4 us at tt).
+step of 3 ms, above its slowest CLK to Q of 1.05 ms at ss_n40C_0v40
+(extracted, 2 fF load, Q settled within 10 % of the rail; 4.8 us at tt).
 The extracted flop passes at tt, ss, sf and fs. At ff_125C_0v40
 ``signoff`` integrates with a maximum time step of 0.5 ms, a sixth of the
 vector step, while the latches switch in about 0.1 us there, and it finds

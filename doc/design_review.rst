@@ -65,7 +65,7 @@ it is built.
        Liberty step at tt, ss and ff and ``step_ns`` at sf and fs
        (datasheet, section 6.1). The flop has no Liberty yet, so its own
        ``step_ns`` of 3 ms steps its vectors at every corner, above its
-       slowest CLK to Q of 1.37 ms (ss_n40C_0v40, extracted, 2 fF).
+       slowest CLK to Q of 1.05 ms (ss_n40C_0v40, extracted, 2 fF).
    * - R4
      - high
      - The default gmin of 1e-12 S adds a current as large as a device's
@@ -233,7 +233,7 @@ their coverage are listed below.
        datasheet, section 4.2) and 29.6 us for ``kisma__stinv_1`` falling
        at fs (section 4.3); ``signoff`` ``logic`` passes at sf and fs for
        every cell. The flop sets ``step_ns`` to 3 ms, above its slowest
-       CLK to Q of 1.37 ms, and passes ``logic`` at sf and fs. The macro
+       CLK to Q of 1.05 ms, and passes ``logic`` at sf and fs. The macro
        sets its own when it is built (pending).
    * - T3
      - high

@@ -10,7 +10,7 @@
 # gates, through a space left free in the upper pFET row.
 set sites [kisma::param sites 13]
 set ln    0.15
-set lp    [kisma::param lp 0.22]
+set lp    [kisma::param lp 0.20]
 
 kisma::begin kisma__dfrlc_1 $sites {CLK D RESET_B VGND VNB VPB VPWR Q}
 
@@ -231,7 +231,7 @@ dfr::line $xQ [list [list $o_p_low $o_p_high $ln] $upper_n]
 dfr::line $xM1 [list $lower_n $lower_p]
 set jog_low  [kisma::snap [expr {$p_high + $kisma::rule(poly.8)}]]
 set jog_high [kisma::snap [expr {$jog_low + 0.15}]]
-kisma::poly [kisma::snap [expr {$xRB - 0.075}]] $jog_low [kisma::snap [expr {$xM1 + 0.04}]] $jog_high
+kisma::poly [kisma::snap [expr {$xRB - 0.075}]] $jog_low [kisma::snap [expr {$xM1 + 0.05}]] $jog_high
 kisma::spine $xRB 0.15 $jog_low [dfr::up 0.93]
 
 # ------------------------------------------------------------ lower routing
