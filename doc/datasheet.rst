@@ -637,6 +637,115 @@ fs, under the 200 us of ``[library] step_ns`` (``compare/kit_compare.py
 --corner sf_025C_0v40 --corner fs_025C_0v40 --side kisma
 kisma__stinv_1`` at commit 32d7711).
 
+4.4 Flop
+--------
+
+``kisma__dfrlc_1`` keeps every device at the minimum width of 0.42 um,
+so the sizing is a choice of pFET lengths. The study
+``study/sizing/flop.py`` tries the latch pFETs at 0.15 to 0.25 um in
+three groups (the loop pFETs, the two clear pFETs and the two input
+gate pFETs), the output pFET at 0.15 and 0.22 um, and the first CLK
+inverter at its minimum size, with a 0.22 um pFET and with a 0.84 um
+pFET, 18 candidates in all. A candidate must capture, hold and clear at
+all five corners, hold a 0 and a 1 for 10 ms at ff_125C_0v40 and
+fs_025C_0v40 with the clock parked at each level and D at the other
+level, and keep a loop MEC of at least 0.15 VDD in each holding phase at
+every corner. The loop MEC is a design check on a copy of the schematic
+whose storage nets are forced in turn, one copy per D level, and the
+signed-off rows come with the loop bench. Among the candidates that
+pass, the lowest CLK charge wins, then the smallest gate area (the sum
+of W x L), then the lowest energy per cycle at tt.
+
+Eight candidates pass. Every one with the minimum CLK inverter takes the
+same CLK charge, so the gate area decides, and the chosen sizing puts
+every latch pFET at 0.20 um with the output pFET at 0.15 um. With the
+clear or the input gate pFETs at 0.15 um the off devices leak enough at
+fs that the master cannot hold a 1, or the loop MEC falls to 0.03 VDD.
+The loop MEC of the chosen sizing, the worse of the two D levels, is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Master (VDD)
+     - Slave (VDD)
+     - Limit
+   * - tt_025C_0v40
+     - 0.394
+     - 0.394
+     - 0.15
+   * - ss_n40C_0v40
+     - 0.333
+     - 0.353
+     - 0.15
+   * - ff_125C_0v40
+     - 0.341
+     - 0.339
+     - 0.15
+   * - sf_025C_0v40
+     - 0.186
+     - 0.186
+     - 0.15
+   * - fs_025C_0v40
+     - 0.175
+     - 0.168
+     - 0.15
+
+The CLK pin takes 0.730 fF at tt and 0.890 fF at ff_125C_0v40 on the
+schematic, the charge over the swing on the worse edge. The small-signal
+capacitance of CLK at 1 kHz, integrated over the swing at tt, gives
+0.729 fF. A 0.22 um pFET in the CLK inverter would raise the ff figure
+to 0.963 fF and a 0.84 um pFET to 1.315 fF. Every retention case holds,
+with Q at 1.6 mV or 400 mV after 10 ms at ff and 26.4 mV or 400 mV at
+fs. The energy per clock cycle, with D toggling every cycle and Q
+unloaded, is the supply charge times VDD and includes leakage. It is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Corner
+     - Half period
+     - Energy (fJ)
+     - Leakage part (fJ)
+   * - tt_025C_0v40
+     - 20 us
+     - 1.228
+     - 0.082
+   * - ss_n40C_0v40
+     - 4 ms
+     - 1.578
+     - 0.483
+   * - ff_125C_0v40
+     - 1 us
+     - 7.989
+     - 6.443
+   * - sf_025C_0v40
+     - 200 us
+     - 3.049
+     - 1.774
+   * - fs_025C_0v40
+     - 200 us
+     - 25.994
+     - 24.813
+
+At tt the switched capacitance of each net times VDD squared, plus the
+leakage, gives 1.157 fJ, within 6 % of the simulated figure. At the
+stretch points the loops keep 0.365 VDD at tt and 0.30 V, but at sf and
+-40 C they fall to 0.117 and 0.123 VDD, and at fs and 125 C the master
+loop has no second stable state and the flop cannot hold a 1, the case
+of finding R6. Every transient of the study cuts each clock edge into 20
+segments, because at ff a single time step across a 1 us edge moved the
+master into the wrong state, and the chosen sizing is run again at a
+quarter of the time step to show that no level moves.
+
+The figures are from ``$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1
+--jobs 6 --work /tmp/sizing/final`` at commit 41e8b31
+(``study/sizing/dfrlc_1_sizing.md``).
+
 5 Comparison with the Kit
 =========================
 
@@ -759,6 +868,17 @@ switches at its trip point rather than at VDD/2 and both of its networks
 conduct with the gate at VDD/2. The comparison at sf and fs that sets its
 ``step_ns`` (section 4.3) stops on the energy check at sf, where the
 simulated 4.81 fJ is 1.92 times the estimate of 2.50 fJ.
+
+The flop is compared on area and on its CLK pin, because its delay and
+energy against ``sky130_fd_sc_hd__dfrtp_1`` need its timing arcs. The
+drawn cell is 13 double-height sites (32.53 um2) against 20 sites
+(25.0 um2) for ``dfrtp_1`` in the kit's LEF, so it misses the nine-site
+target and stands as ``compare:kisma__dfrlc_1:area`` in
+``signoff/pending``. On the schematic its CLK pin takes 0.730 fF at tt
+(section 4.4) against 0.89 fF for the kit's ``sky130_fd_sc_hd__dfxtp_1``
+at 0.40 V in its schematic, so the pin charge is no loss. The extracted
+flop's CLK wiring adds about 0.6 fF, which ``signoff/pending`` holds
+against the 1.2 fF row of the clock pin bench.
 
 6 Characterisation
 ==================

@@ -89,7 +89,10 @@ it is built.
      - The limit is 1.2 fF in the locked limits.
      - ``spec:clock_cap_dfrlc_1`` and a gate-charge hand calculation, with
        the clock pin bench (pending). The flop is drawn with one minimum
-       inverter on CLK (datasheet, section 2.1).
+       inverter on CLK, which takes 0.730 fF at tt and 0.890 fF at
+       ff_125C_0v40 on the schematic, with an ac cross-check within 0.1 %
+       (datasheet, section 4.4). The drawn CLK wiring adds about 0.6 fF,
+       which ``signoff/pending`` holds against the row.
    * - R6
      - high
      - At fs and 125 C a minimum pFET leaks more than a minimum nFET
@@ -101,7 +104,9 @@ it is built.
        the study (pending). The hysteresis rows of ``kisma__stinv_1`` are
        the first to run: every temperature point keeps 40 mV, and at
        0.30 V the ff and fs points fall to 24.4 mV and 35.5 mV (datasheet,
-       section 8).
+       section 8). The flop's study shows the same case: at fs and 125 C
+       its master loop has no second stable state and it cannot hold a 1
+       (datasheet, section 4.4).
    * - R7
      - medium
      - Targets that wrote the committed views made ``rebuilt`` compare a
@@ -183,9 +188,11 @@ the design as it stands, with the shortest run that shows it.
      - Each loop keeps the pair margin with every device at 0.42 um by
        0.22 um pFETs inside the latches.
      - A design check in ``study/sizing/flop.py`` forces the storage nets
-       of a copy of the schematic in each holding phase. The signed rows
-       come with the loop bench (``benches:flop_loop_mec`` in
-       ``signoff/pending``).
+       of a copy of the schematic in each holding phase. The chosen sizing
+       keeps at least 0.168 VDD (slave loop at fs), and the candidates with
+       0.15 um clear or gate pFETs fall to 0.000 and 0.027 VDD there
+       (datasheet, section 4.4). The signed rows come with the loop bench
+       (``benches:flop_loop_mec`` in ``signoff/pending``).
    * - S3
      - The macro has no Liberty, so a hold race at DIN against a user's flop
        on the same clock goes unseen.

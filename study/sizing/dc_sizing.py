@@ -7,7 +7,6 @@ import concurrent.futures
 import csv
 import heapq
 import pathlib
-import shlex
 import sys
 import time
 
@@ -31,10 +30,6 @@ NFET, PFET, LENGTH = gates.NFET, gates.PFET, gates.LENGTH
 MAX_JOBS = 4
 STEPS = 400
 SEARCH_TOLERANCE_MV = 0.5
-
-
-def command_line(argv):
-    return " ".join(["$PYTHON_EXE", "study/sizing/dc_sizing.py"] + [shlex.quote(a) for a in argv])
 
 
 def stretch_label(lib, temp, vdd):
@@ -345,7 +340,7 @@ def inverter_study(args, argv):
     write_short_csv(out / "inv_1_dc.csv", results, worst, chosen, labels, corners)
     write_summary(out / "inv_1_dc.md", results, chosen, worst, walls,
                   (args.wn_step, args.wp_step), len(sizes), drawn_size(), corners, low_supply,
-                  minimum, min(args.jobs, MAX_JOBS), command_line(argv), commit)
+                  minimum, min(args.jobs, MAX_JOBS), spice.command_line("dc_sizing.py", argv), commit)
     print(f"chosen wn_finger {chosen[0]:.3f} wp {chosen[1]:.3f} x{chosen[2]}"
           f"  worst-corner MEC {worst[chosen]:.2f} mV")
 
@@ -887,7 +882,7 @@ def gate_study(args, argv):
                        bound=bound, four_bound=four_bound,
                        best_four=best_four, four_met=four_met, fronts=fronts, rows=rows,
                        stretch=stretch, stretch_rows=stretch_rows, energy=energy, walls=walls,
-                       command=command_line(argv), commit=commit)
+                       command=spice.command_line("dc_sizing.py", argv), commit=commit)
     print(f"chosen {chosen['name']}, {chosen['width']:.3f} um, worst MEC "
           f"{worst(chosen)[0]:.2f} mV, {'meets' if met else 'does not meet'} the rule")
     print(f"total wall {time.time() - start:.1f} s")

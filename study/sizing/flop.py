@@ -15,7 +15,6 @@ import csv
 import dataclasses
 import pathlib
 import re
-import shlex
 import subprocess
 import sys
 import threading
@@ -116,10 +115,6 @@ def blob(path):
     if run.returncode != 0 or not run.stdout.strip():
         raise StudyError(f"git hash-object failed for {path}: {run.stderr.strip()}")
     return run.stdout.strip()[:12]
-
-
-def command_line(argv):
-    return " ".join(["$PYTHON_EXE", "study/sizing/flop.py"] + [shlex.quote(a) for a in argv])
 
 
 # ---- schematic -------------------------------------------------------------
@@ -304,16 +299,6 @@ class Variant:
 
 # ---- decks -----------------------------------------------------------------
 
-def deck_head(title, point, options):
-    label, lib, temp, vdd = point
-    return [
-        f"* {title}, {lib} {temp}C {vdd:.2f}V",
-        f".lib {spice.model_library()} {lib}",
-        f".options {options}",
-        f".temp {temp}",
-        "",
-    ]
-
 
 def loop_copies(variant, vdd):
     """(instance, pins, read net) of the eight forced copies of one candidate.
@@ -338,7 +323,7 @@ def loop_copies(variant, vdd):
 
 def loop_deck(name, point, options, variants):
     vdd = point[3]
-    lines = deck_head(f"{name} loop transfer curves, {len(variants)} candidates", point, options)
+    lines = spice.deck_head(f"{name} loop transfer curves, {len(variants)} candidates", point, options)
     lines += [variant.probe_text.rstrip() for variant in variants]
     lines += ["", f"vpwr vpwr 0 {vdd}", "vin  a    0 0", ""]
     saved = ["v(a)"]
@@ -458,7 +443,7 @@ def tran_deck(name, point, options, variants, half, charge, finer=1):
     """Capture, energy and (if charge) CLK charge copies of every candidate."""
     vdd = point[3]
     early = SETTLE * EDGE_FRACTION * half
-    lines = deck_head(f"{name} capture and energy, {len(variants)} candidates", point, options)
+    lines = spice.deck_head(f"{name} capture and energy, {len(variants)} candidates", point, options)
     lines += [variant.text.rstrip() for variant in variants]
     lines += [
         "",
@@ -523,7 +508,7 @@ def retention_half(label):
 def retention_deck(name, point, options, variants, half, limit):
     vdd = point[3]
     start, stop = RETENTION_START * half, RETENTION_START * half + RETENTION
-    lines = deck_head(f"{name} retention, {len(variants)} candidates", point, options)
+    lines = spice.deck_head(f"{name} retention, {len(variants)} candidates", point, options)
     lines += [variant.text.rstrip() for variant in variants]
     lines += [
         "",
@@ -560,7 +545,7 @@ def ac_deck(name, point, options, variant, frequency=AC_FREQUENCY, steps=STEPS):
     vdd = point[3]
     nets = {"CLK": "clk", "D": "0", "RESET_B": "vpwr", "VGND": "0", "VNB": "0", "VPB": "vpwr",
             "VPWR": "vpwr", "Q": "q"}
-    lines = deck_head(f"{name} CLK capacitance by ac", point, options)
+    lines = spice.deck_head(f"{name} CLK capacitance by ac", point, options)
     lines += [variant.text.rstrip(), "", f"vpwr vpwr 0 {vdd}", "vclk clk 0 dc 0 ac 1",
               f"x1 {variant.pins(nets)} {variant.cell}", "", ".control"]
     for k in range(steps + 1):
@@ -583,7 +568,7 @@ SWITCHED = [("clkn", "low", 0.5), ("clkn", "high", 0.5), ("clkp", "low", 0.5),
 def node_deck(name, point, options, variant, frequency=AC_FREQUENCY):
     """Capacitance of each switched net by ac current injection, with Q = 0 stored."""
     vdd = point[3]
-    lines = deck_head(f"{name} net capacitance by ac", point, options)
+    lines = spice.deck_head(f"{name} net capacitance by ac", point, options)
     lines += [variant.probe_text.rstrip(), "", f"vpwr vpwr 0 {vdd}", ""]
     measures = []
     for net, level, _ in SWITCHED:
@@ -892,7 +877,7 @@ class Job:
 class Study:
     def __init__(self, args, argv):
         self.args = args
-        self.command = command_line(argv)
+        self.command = spice.command_line("flop.py", argv)
         self.jobs = args.jobs
         self.schematic = Schematic(args.cell)
         self.short = self.schematic.short

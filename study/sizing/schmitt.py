@@ -19,7 +19,6 @@ import dataclasses
 import itertools
 import math
 import pathlib
-import shlex
 import subprocess
 import sys
 import time
@@ -204,16 +203,6 @@ def candidates(cell, count):
 
 # ---- decks -----------------------------------------------------------------
 
-def deck_head(title, corner, options):
-    label, lib, temp, vdd = corner
-    return [
-        f"* {title}, {lib} {temp}C {vdd:.2f}V",
-        f".lib {spice.model_library()} {lib}",
-        f".options {options}",
-        f".temp {temp}",
-        "",
-    ]
-
 
 def branch_deck(cell, corner, options, sizings, inverter=None):
     """Both branches of every sizing, one sweep per sizing, in one session.
@@ -225,7 +214,7 @@ def branch_deck(cell, corner, options, sizings, inverter=None):
     vdd = corner[3]
     name = f"{cell.name}_sized"
     first = sizings[0]
-    lines = deck_head(f"{cell.name} DC branches, {len(sizings)} sizings", corner, options)
+    lines = spice.deck_head(f"{cell.name} DC branches, {len(sizings)} sizings", corner, options)
     lines += [".param " + " ".join(f"w_{key}={getattr(first, key):.3f}" for key in GROUPS),
               cell.netlist(name).rstrip()]
     if inverter:
@@ -250,7 +239,7 @@ def branch_deck(cell, corner, options, sizings, inverter=None):
 
 def inverter_deck(inverter, corner, options):
     vdd = corner[3]
-    lines = deck_head(f"{INVERTER} DC transfer", corner, options)
+    lines = spice.deck_head(f"{INVERTER} DC transfer", corner, options)
     lines += [inverter.text.rstrip(), "", f"vpwr vpwr 0 {vdd}", "vin  a    0 0",
               f"xinv {inverter.pins('vpwr', '0', 'a', 'yinv')} {inverter.name}",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -268,7 +257,7 @@ def continuation_deck(cell, corner, options, sizings):
     vdd = corner[3]
     name = f"{cell.name}_sized"
     first = sizings[0]
-    lines = deck_head(f"{cell.name} DC branches by continuation, {len(sizings)} sizings",
+    lines = spice.deck_head(f"{cell.name} DC branches by continuation, {len(sizings)} sizings",
                       corner, options)
     lines += [".param " + " ".join(f"w_{key}={getattr(first, key):.3f}" for key in GROUPS),
               cell.netlist(name).rstrip()]
@@ -615,10 +604,6 @@ def provenance(paths):
         raise StudyError(f"git status failed: {status.stderr.strip()}")
     changed = sorted({line[3:].strip() for line in status.stdout.splitlines() if line.strip()})
     return commit, changed
-
-
-def command_line(argv):
-    return " ".join(["$PYTHON_EXE", "study/sizing/schmitt.py"] + [shlex.quote(a) for a in argv])
 
 
 # ---- reports ---------------------------------------------------------------
@@ -976,7 +961,7 @@ def spread(known, traced, names=("vplus_mv", "vminus_mv", "self_mv", "inv_mv")):
 class Study:
     def __init__(self, args, argv):
         self.args = args
-        self.command = command_line(argv)
+        self.command = spice.command_line("schmitt.py", argv)
         self.jobs = args.jobs
         self.values = args.values
         self.cell = Cell(args.cell)

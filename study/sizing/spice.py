@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import shlex
 import subprocess
 import sys
 import time
@@ -136,6 +137,23 @@ def git_commit(root=ROOT):
         reason = run.stderr.strip().splitlines()[-1] if run.stderr.strip() else "no output"
         raise StudyError(f"git gives no commit for {root}, so no report is written ({reason})")
     return commit
+
+
+def command_line(script, argv):
+    """The study's command as the reports give it."""
+    return " ".join(["$PYTHON_EXE", f"study/sizing/{script}"] + [shlex.quote(a) for a in argv])
+
+
+def deck_head(title, corner, options):
+    """Title, models, options and temperature of a deck at one corner."""
+    label, lib, temp, vdd = corner
+    return [
+        f"* {title}, {lib} {temp}C {vdd:.2f}V",
+        f".lib {model_library()} {lib}",
+        f".options {options}",
+        f".temp {temp}",
+        "",
+    ]
 
 
 # ---- ngspice ---------------------------------------------------------------
