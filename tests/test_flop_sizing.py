@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases" / "flop_sizing"
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
 import flop  # noqa: E402
+import mec  # noqa: E402
 import gates  # noqa: E402
 import spice  # noqa: E402
 from spice import StudyError  # noqa: E402
@@ -382,3 +383,20 @@ def test_ac_charge_integrates_over_the_swing():
     assert charge == pytest.approx(0.6 + 0.4 / steps)
     with pytest.raises(StudyError, match="ngspice gave no cclk_20"):
         flop.ac_charge(text.replace("cclk_20 =", "cclk_20 :"), VDD, "deck", steps)
+
+
+# ------------------------------------------------------------ square search
+def test_square_search_agrees_with_the_lines_on_a_step_pair():
+    vin = np.linspace(0.0, 0.4, 201)
+    curve = np.where(vin < 0.2, 0.4, 0.0)
+    value = mec.mec(vin, curve, curve)
+    assert flop.cross_check(vin, curve, curve, value, "step pair") == pytest.approx(value, abs=5e-4)
+
+
+@pytest.mark.parametrize("offset", [+0.6e-3, -0.6e-3])
+def test_a_margin_off_by_more_than_the_tolerance_stops_the_study(offset):
+    vin = np.linspace(0.0, 0.4, 201)
+    curve = np.clip(0.4 * (0.25 - vin) / 0.1, 0.0, 0.4)
+    value = mec.mec(vin, curve, curve)
+    with pytest.raises(StudyError, match="direct square search"):
+        flop.cross_check(vin, curve, curve, value + offset, "ramp pair")

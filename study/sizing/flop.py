@@ -59,6 +59,7 @@ STEP_LIMIT = 400
 FINER = 4
 STEP_TOLERANCE = 0.01
 ENERGY_TOLERANCE = 0.03
+SEARCH_TOLERANCE = 0.5e-3
 TWINS = {"fs": max, "sf": min}
 
 # Half clock period per point, at least ten times the CLK to Q delay of the
@@ -373,11 +374,22 @@ def loop_figures(vin, curves):
             except ValueError as error:
                 found[(loop, d)] = None
                 faults.setdefault(loop, f"with D = {d}, {error}")
+                continue
+            cross_check(vin, forward, back, found[(loop, d)], f"{loop} loop with D = {d}")
     worst = {}
     for loop in pairs:
         values = [found[(loop, d)] for d in ("0", "1")]
         worst[loop] = None if None in values else min(values)
     return found, worst, faults
+
+
+def cross_check(vin, forward, back, value, what, tolerance=SEARCH_TOLERANCE):
+    """The square search of mec.py must find the same MEC as the Seevinck lines."""
+    search = min(mec.wings_by_search(vin, forward, back))
+    if abs(search - value) > tolerance:
+        raise StudyError(f"{what}: MEC {value * 1e3:.2f} mV, but a direct square search "
+                         f"gives {search * 1e3:.2f} mV (tolerance {tolerance * 1e3:.1f} mV)")
+    return search
 
 
 # ---- stimuli ---------------------------------------------------------------
@@ -1558,7 +1570,11 @@ def write_report(path, study):
         f"own. The loop sweeps run from 0 to VDD in VDD/{STEPS} steps, {LOOP_CHUNK} candidates "
         "(16 forced copies) to a deck, and every point is solved afresh. In each forced copy "
         "no other loop is closed, so each point has one solution. The MEC is taken with "
-        "`mec.mec`, with the forward stage as y = fa(x) and the feedback stage as x = fb(y).",
+        "`mec.mec`, with the forward stage as y = fa(x) and the feedback stage as x = fb(y). "
+        "Every loop MEC is found again by the direct square search of `mec.wings_by_search`, "
+        f"and the study stops where the two differ by more than {SEARCH_TOLERANCE * 1e3:g} mV. "
+        "The second method of the signed-off rows, two opposed DC sources in the storage "
+        "nets, comes with the loop bench.",
         "",
         f"Transient edges take {EDGE_FRACTION * 100:g} % of a half period in "
         f"{EDGE_SEGMENTS} pwl segments, and the step is limited to 1/{STEP_LIMIT} of a half "
