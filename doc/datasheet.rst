@@ -742,9 +742,12 @@ segments, because at ff a single time step across a 1 us edge moved the
 master into the wrong state, and the chosen sizing is run again at a
 quarter of the time step to show that no level moves.
 
-The figures are from ``$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1
---jobs 6 --work /tmp/sizing/final`` at commit 41e8b31
-(``study/sizing/dfrlc_1_sizing.md``).
+Every loop MEC is found a second time by a direct search for the largest
+square (``mec.wings_by_search``), and the study stops where the two
+differ by more than 0.5 mV. The figures are from ``$PYTHON_EXE
+study/sizing/flop.py kisma__dfrlc_1 --jobs 6 --work /tmp/sizing/final2``
+at commit 7b02bb3 (``study/sizing/dfrlc_1_sizing.md``), which took
+22 minutes on six sessions.
 
 5 Comparison with the Kit
 =========================
@@ -1397,16 +1400,14 @@ the feedback nFET alone keeps 61.6 mV.
 9 Build and Test Time
 =====================
 
-The whole CI run, ``bash .ci/run`` on a clean clone, builds the ten
-cells, extracts them, characterises them at three corners, writes their
-Verilog models, places and routes the test block, runs the tcltest and
-pytest suites and the tap spacing check, and ends with ``signoff run
-signoff/kisma.toml``. ``make`` runs one job per core. The table gives the
-run at commit f8621de on the 8-core machine and the run at commit 12a0154
-restricted to two cores with ``taskset -c 0,1 bash .ci/run``. Between
-the two commits only the kit comparison tool and its results, one of its
-tests, the pending list, the Schmitt study's report and the documents
-changed.
+The whole CI run, ``bash .ci/run`` on a clean clone, builds the eleven
+cells, extracts them, characterises the ten that have a Liberty entry at
+three corners, writes their Verilog models, places and routes the test
+block, runs the tcltest and pytest suites, the tap spacing check and the
+flop's vector check, and ends with ``signoff run signoff/kisma.toml``.
+``make`` runs one job per core. The table gives both runs at commit
+246f71f, on the 8-core machine and restricted to two cores with
+``taskset -c 0,1 bash .ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -1416,11 +1417,16 @@ changed.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 260
-     - 579
+     - 407
+     - 1101
    * - ``bash .ci/run``, wall time
-     - 261
-     - 581
+     - 409
+     - 1103
+
+``make flopvectors`` runs the flop's vectors at five corners and ff again
+at a quarter of the time step. It takes about 4 minutes of the 8-core
+run and 10 minutes of the 2-core run, ff's repeat at 50 ns being the
+longest session.
 
 The hysteresis bench adds twenty ngspice runs to ``signoff run`` (about
 30 s each, most of it gmin stepping at the sweep points) and the fault

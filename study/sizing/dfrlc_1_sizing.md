@@ -235,7 +235,7 @@ At fs_125C_0v40, loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min fails clear wit
 
 ## 10. Method and run time
 
-Each candidate is a copy of the schematic with w= and l= rewritten on the lines of the devices it sets, under a subcircuit name of its own, and the rewritten copy is read back to check every size. The loop decks use a second copy whose m1, m2, s1, s2, clkn and clkp are ports. Every deck carries the `[spice] options` of `signoff/kisma.toml` and runs with ngbehavior=hsa on one thread, in a folder of its own. The loop sweeps run from 0 to VDD in VDD/200 steps, 2 candidates (16 forced copies) to a deck, and every point is solved afresh. In each forced copy no other loop is closed, so each point has one solution. The MEC is taken with `mec.mec`, with the forward stage as y = fa(x) and the feedback stage as x = fb(y).
+Each candidate is a copy of the schematic with w= and l= rewritten on the lines of the devices it sets, under a subcircuit name of its own, and the rewritten copy is read back to check every size. The loop decks use a second copy whose m1, m2, s1, s2, clkn and clkp are ports. Every deck carries the `[spice] options` of `signoff/kisma.toml` and runs with ngbehavior=hsa on one thread, in a folder of its own. The loop sweeps run from 0 to VDD in VDD/200 steps, 2 candidates (16 forced copies) to a deck, and every point is solved afresh. In each forced copy no other loop is closed, so each point has one solution. The MEC is taken with `mec.mec`, with the forward stage as y = fa(x) and the feedback stage as x = fb(y). Every loop MEC is found again by the direct square search of `mec.wings_by_search`, and the study stops where the two differ by more than 0.5 mV. The second method of the signed-off rows, two opposed DC sources in the storage nets, comes with the loop bench.
 
 Transient edges take 5 % of a half period in 20 pwl segments, and the step is limited to 1/400 of a half period in the capture decks and to 10 us in the retention decks. The chosen sizing was run again alone with a 4 times finer limit (1/400 of the store half period for retention). Its Q levels moved by at most 0.00 % of VDD, its energy by 0.51 % and its CLK charge by 0.06 %, and the run stops above 1 % of VDD or 3 %. A larger step is not safe here, because a step that spans a clock edge can settle a latch on the wrong state.
 
@@ -243,21 +243,21 @@ Sessions ran at most 6 side by side. The ngspice wall time per point, summed ove
 
 | Point | Sessions | Wall time (s) |
 |-------|---------:|--------------:|
-| tt_025C_0v40 | 13 | 1215 |
-| ss_n40C_0v40 | 11 | 1818 |
-| ff_125C_0v40 | 13 | 1047 |
-| sf_025C_0v40 | 11 | 1064 |
-| fs_025C_0v40 | 13 | 1119 |
-| tt_025C_0v30 | 2 | 66 |
-| fs_125C_0v40 | 2 | 51 |
-| sf_n40C_0v40 | 2 | 68 |
+| tt_025C_0v40 | 13 | 1377 |
+| ss_n40C_0v40 | 11 | 1612 |
+| ff_125C_0v40 | 13 | 1132 |
+| sf_025C_0v40 | 11 | 1089 |
+| fs_025C_0v40 | 13 | 1225 |
+| tt_025C_0v30 | 2 | 63 |
+| fs_125C_0v40 | 2 | 46 |
+| sf_n40C_0v40 | 2 | 62 |
 
 The elapsed time of each step is given below.
 
 | Step | Sessions | Elapsed (s) |
 |------|---------:|------------:|
-| candidates | 52 | 1024 |
-| chosen sizing | 15 | 234 |
-| total | 67 | 1258 |
+| candidates | 52 | 1034 |
+| chosen sizing | 15 | 267 |
+| total | 67 | 1301 |
 
-The figures were produced by `$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1 --jobs 6 --work /tmp/sizing/final` at commit 41e8b31. The schematic read was `cells/kisma__dfrlc_1/kisma__dfrlc_1.spice` as git object abb567ed2fff.
+The figures were produced by `$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1 --jobs 6 --work /tmp/sizing/final2` at commit 7b02bb3. The schematic read was `cells/kisma__dfrlc_1/kisma__dfrlc_1.spice` as git object abb567ed2fff.
