@@ -1048,7 +1048,8 @@ class Study:
         ratio = self.hand["simulated_fj"] / self.hand["total_fj"]
         if not 1 / HAND_FACTOR <= ratio <= HAND_FACTOR:
             raise StudyError(f"energy at {typical[0]}: {self.hand['simulated_fj']:.3f} fJ "
-                             f"simulated, {self.hand['total_fj']:.3f} fJ by hand")
+                             f"simulated, {self.hand['total_fj']:.3f} fJ from the switched "
+                             "capacitance")
         self.hand["ratio"] = ratio
 
         # stretch points
@@ -1141,7 +1142,7 @@ class Study:
             print(f"CLK charge at {label}: {max(c['charge'][label]):.3f} fF (worse edge)")
         print(f"CLK charge at {CHARGE_POINTS[0]} by ac: {self.ac_charge:.3f} fF")
         print(f"energy at {CHARGE_POINTS[0]}: {self.hand['simulated_fj']:.3f} fJ simulated, "
-              f"{self.hand['total_fj']:.3f} fJ by hand")
+              f"{self.hand['total_fj']:.3f} fJ from the switched capacitance")
         for label in RETENTION_POINTS:
             for (park, store), case in c["retention"][label]["cases"].items():
                 print(f"retention {label} CLK {park:4s} stored {store}: final "
