@@ -70,17 +70,6 @@ proc dfr::pc {x y gx} {
         [expr {$x + $half_ct}] [expr {$y + $half_ct + 0.08}]
 }
 
-# Centre x of a contact column
-proc dfr::cx {column} {
-    return [kisma::snap [expr {([lindex $column 0] + [lindex $column 1]) / 2.0}]]
-}
-
-# li1 over a contact column from its contact to y
-proc dfr::stub {column y} {
-    lassign $column x1 x2 first last
-    li $x1 [expr {min($first, $y)}] $x2 [expr {max($last, $y)}]
-}
-
 # ------------------------------------------------------------ rows
 # The pFET strips keep 0.48 um apart across VPWR, so that the endcaps of
 # a lower and an upper gate on one column clear poly.2.
@@ -143,20 +132,19 @@ set clock_n [dfr::strip nfet_01v8_lvt $n_low $n_high [list $xA $xB] [list $ln $l
 set clock_p [dfr::strip pfet_01v8 $p_low $p_high [list $xA $xB] [list $ln $ln] {0.175 0.69 1.205}]
 set master_n [dfr::strip nfet_01v8_lvt $n_low $n_high [list $xX $xY $xFi $xM1 $xM0] \
     [list $ln $ln $ln $ln $ln] {1.725 2.50 3.75 4.415 - 5.415}]
-set master_p [dfr::strip pfet_01v8 $p_low $p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}]
+dfr::strip pfet_01v8 $p_low $p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}
 set nand_p [dfr::strip pfet_01v8 $p_low $p_high [list $xFi $xM1 $xM0] [list $lp $lp $lp] {3.75 4.415 4.915 5.415}]
 
-lassign $clock_n clkn_n gnd_a clkp_n
-lassign $clock_p clkn_p pwr_a clkp_p
-lassign $master_n d_n m1_n mf_n gnd_m - m2_n
-lassign $master_p mf_p m1_p d_p
-lassign $nand_p mf_p2 pwr_m m2_p pwr_m2
+lassign $clock_n - gnd_a -
+lassign $clock_p - pwr_a -
+lassign $master_n - - - gnd_m
+lassign $nand_p - pwr_m - pwr_m2
 
 # ------------------------------------------------------------ upper devices
 set slave_n [dfr::strip nfet_01v8_lvt $u_n_low $u_n_high [list $xG2 $xG1 $xX $xY] \
     [list $ln $ln $ln $ln] {0.175 - 1.19 2.50 3.23}]
 set nand_up [dfr::strip pfet_01v8 $u_p_low $u_p_high [list $xG2 $xG1] [list $lp $lp] {0.175 0.675 1.19}]
-set slave_p [dfr::strip pfet_01v8 $u_p_low $u_p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}]
+dfr::strip pfet_01v8 $u_p_low $u_p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}
 set out_n [dfr::strip nfet_01v8_lvt $u_n_low $u_n_high [list $xS0 $xQ] [list $ln $ln] {4.705 5.205 5.635}]
 # The S0 strip sits 0.1 um higher than the others, so that its endcaps
 # clear the RESET_B jog below them
@@ -164,11 +152,10 @@ set o_p_low  [kisma::snap [expr {$u_p_low + 0.10}]]
 set o_p_high [kisma::snap [expr {$u_p_high + 0.10}]]
 set out_p [dfr::strip pfet_01v8 $o_p_low $o_p_high [list $xS0 $xQ] [list $lp $ln] {4.705 5.205 5.635}]
 
-lassign $slave_n gnd_s - sf_n s1_n m2_un
-lassign $nand_up sf_p pwr_s sf_p2
-lassign $slave_p m2_up s1_p sf_p3
-lassign $out_n s2_n gnd_o q_n
-lassign $out_p s2_p pwr_o q_p
+lassign $slave_n gnd_s
+lassign $nand_up - pwr_s
+lassign $out_n - gnd_o
+lassign $out_p - pwr_o
 
 kisma::check_right_edge [concat $master_n $nand_p $out_n $out_p]
 
@@ -293,10 +280,6 @@ proc dfr::urun {y x1 x2} {
 }
 proc dfr::upc {x y gx} {
     pc $x [dfr::up $y] $gx
-}
-proc dfr::ucol {column} {
-    # a column's contact span in mirror coordinates
-    return [list [dfr::up [lindex $column 3]] [dfr::up [lindex $column 2]]]
 }
 
 # sf: NAND drains, the slave feedback gate's far side
