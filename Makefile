@@ -23,9 +23,11 @@ CONFIG   := signoff/kisma.toml
 CELLS := kisma__tap_1 kisma__tie_1 kisma__fill_1 kisma__fill_2 kisma__fill_4 kisma__fill_8 \
          kisma__inv_1 kisma__nand3_1 kisma__nor3_1 kisma__stinv_1 kisma__dfrlc_1
 
-# Cells of the Liberty. The flop is drawn, extracted and modelled in
-# Verilog, but its ff group and timing arcs are not characterised yet.
-LIB_CELLS := $(filter-out kisma__dfrlc_1,$(CELLS))
+# Cells of the Liberty: all of them. A flop is characterised in sessions
+# of its own, one per arc and corner (char/flop.tcl).
+LIB_CELLS := $(CELLS)
+FLOPS     := kisma__dfrlc_1
+FLOP_SESSIONS := clkq resetq setup hold recovery removal pulse leakage
 
 # Liberty corners; the typical one gives the Verilog delays
 CORNERS := tt_025C_0v40 ss_n40C_0v40 ff_125C_0v40
@@ -36,7 +38,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract lib verilog block compare test unit tapspace flopvectors clean
+.PHONY: all layout lef views extract lib verilog block compare test unit tapspace clean
 
 all: views block
 
@@ -103,14 +105,29 @@ lib/kisma__$(1).lib: build/lib/kisma__$(1).lib
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# A flop: a calibration sets the windows, then each arc is a session of
+# its own, so that make -j spreads them; the merge gathers their figures.
+define flop_rules
+build/char/$(1)/$(2).calibrate.tcl: build/char/$(1)/fo4.tcl build/extracted/.stamp $(CHAR_SRC)
+	$(CHAR) flop $(1) $(2) calibrate
+
+build/char/$(1)/$(2).%.tcl: build/char/$(1)/$(2).calibrate.tcl build/extracted/.stamp $(CHAR_SRC)
+	$(CHAR) flop $(1) $(2) $$*
+
+build/char/$(1)/$(2).tcl: build/char/$(1)/$(2).calibrate.tcl $(FLOP_SESSIONS:%=build/char/$(1)/$(2).%.tcl)
+	$(CHAR) flopmerge $(1) $(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach flop,$(FLOPS),$(eval $(call flop_rules,$(corner),$(flop)))))
+
 lib: $(LIBS)
 
 # ------------------------------------------------------------ Verilog
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 # Ports in the schematic's order, function and delays from the typical
-# Liberty. A flop that the Liberty does not hold yet takes its function
-# from char/cells.tcl and is written without delays.
+# Liberty. A flop takes its function from char/cells.tcl, which the
+# Liberty's ff group must match, and its delays and timing checks from
+# the Liberty.
 build/verilog/%.v: build/lib/kisma__$(TYPICAL).lib cells/$$*/$$*.spice char/verilog.tcl char/libread.tcl \
                    char/netlist.tcl char/cells.tcl
 	tclsh char/verilog.tcl build/lib/kisma__$(TYPICAL).lib $* cells/$*/$*.spice $@
@@ -172,18 +189,9 @@ tapspace: layout
 	    --distance $(TAP_DISTANCE) $(filter-out build/gds/kisma__tap_1.gds,$(GDS)) \
 	    | tee build/tapspace.txt
 
-# The flop's vectors at every corner on a 200 ns time step. signoff steps
-# the flop's logic deck at up to 0.5 ms, and at ff_125C_0v40 that step
-# flips the latches, so this run stands in for that corner; ff is repeated
-# at 50 ns and must agree.
-flopvectors: build/extracted/.stamp
-	@mkdir -p build/flop_vectors
-	$(PYTHON) benches/flop_vectors.py --netlist build/extracted/kisma__dfrlc_1.spice \
-	    --work build/flop_vectors --repeat ff | tee build/flop_vectors/report.txt
-
 # The committed views are left as they are, so that rebuilt compares them
 # with what this run built
-test: layout lib verilog block unit tapspace flopvectors
+test: layout lib verilog block unit tapspace
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

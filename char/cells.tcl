@@ -18,6 +18,21 @@ namespace eval char {
     variable sequential {
         kisma__dfrlc_1 {Q {state IQ clocked_on CLK next_state D clear !RESET_B}}
     }
+    # The level of each storage node of a flop in a settled state, as a
+    # function of its inputs and output, from its schematic. The leakage
+    # operating points start from these levels, since a loop has two.
+    variable flop_nodes {
+        kisma__dfrlc_1 {
+            clkn "!CLK"
+            clkp "CLK"
+            m1   "(CLK&Q)|(!CLK&D)"
+            m2   "!(((CLK&Q)|(!CLK&D))&RESET_B)"
+            mf   "((CLK&Q)|(!CLK&D))&RESET_B"
+            s1   "!Q"
+            s2   "Q"
+            sf   "!(Q&RESET_B)"
+        }
+    }
     variable sequential_keys {state clocked_on next_state clear}
     variable sequential_needed {state clocked_on next_state}
 }

@@ -3,7 +3,7 @@
 # ======================================================================
 
 set here [file dirname [file normalize [info script]]]
-foreach part {netlist config cells deck results measure liberty} {
+foreach part {netlist config cells deck results measure liberty flop} {
     source [file join $here $part.tcl]
 }
 
@@ -11,6 +11,8 @@ proc char::usage {} {
     return "usage: tclsh char/char.tcl \[--config FILE\] \[--build DIR\] COMMAND ...
   calibrate CORNER          FO4 delay, transition and load of kisma__inv_1
   cell CORNER CELL          one cell's figures at one corner
+  flop CORNER CELL SESSION  one session of a flop: calibrate, [join $char::flop_sessions {, }]
+  flopmerge CORNER CELL     a flop's figures at one corner from its sessions
   lib CORNER CELL ...       build/lib/kisma__CORNER.lib from the figures"
 }
 
@@ -66,6 +68,9 @@ proc char::main {arguments} {
                 error [usage]
             }
             lassign $arguments corner_name cell
+            if {[llength [sequential $cell]] > 0} {
+                error "char: $cell is a flop; its figures come from the flop sessions and flopmerge"
+            }
             set corner [corner $config $corner_name]
             set netlist [file join $build extracted $cell.spice]
             set netlist_info [read_netlist $netlist $cell]
@@ -88,6 +93,43 @@ proc char::main {arguments} {
                 set figures [characterise $config $corner $netlist $cell $outputs $grid $folder]
             }
             write_file [file join $build char $corner_name $cell.tcl] $figures\n
+        }
+        flop {
+            if {[llength $arguments] != 3} {
+                error [usage]
+            }
+            lassign $arguments corner_name cell session
+            set corner [corner $config $corner_name]
+            set netlist [file join $build extracted $cell.spice]
+            set roles [flop_roles $cell]
+            set fo4 [read_dict [file join $build char $corner_name fo4.tcl] "FO4 calibration"]
+            set folder [file join $build char $corner_name $cell $session]
+            if {$session eq "calibrate"} {
+                set figures [flop_calibrate $config $corner $netlist $cell $roles [grid $fo4] $folder]
+            } else {
+                set calibration [read_dict [file join $build char $corner_name $cell.calibrate.tcl] \
+                                     "calibration of $cell"]
+                set figures [flop_session $config $corner $netlist $cell $roles [grid $fo4] \
+                                 $calibration $session $folder]
+            }
+            write_file [file join $build char $corner_name $cell.$session.tcl] $figures\n
+        }
+        flopmerge {
+            if {[llength $arguments] != 2} {
+                error [usage]
+            }
+            lassign $arguments corner_name cell
+            set corner [corner $config $corner_name]
+            set parts {}
+            foreach session [concat calibrate $char::flop_sessions] {
+                dict set parts $session [read_dict [file join $build char $corner_name $cell.$session.tcl] \
+                                             "$session of $cell"]
+            }
+            set fo4 [read_dict [file join $build char $corner_name fo4.tcl] "FO4 calibration"]
+            set netlist [file join $build extracted $cell.spice]
+            write_file [file join $build char $corner_name $cell.tcl] \
+                [flop_merge $corner $cell [dict get [read_netlist $netlist $cell] ports] \
+                     [flop_roles $cell] [grid $fo4] $parts]\n
         }
         lib {
             if {[llength $arguments] < 2} {

@@ -254,14 +254,20 @@ proc char::liberty_table_group {node} {
     set template [lindex [dict get $node args] 0]
     set table [dict create template $template]
 
+    # A template with variable_1 alone gives a table along index_1 only
+    set single [expr {[dict exists $liberty_templates $template variable_1]
+                      && ![dict exists $liberty_templates $template variable_2]}]
     foreach index {index_1 index_2} {
+        if {$single && $index eq "index_2"} {
+            continue
+        }
         if {[dict exists $node complex $index]} {
             dict set table $index [liberty_index $node $index]
         } elseif {[dict exists $liberty_templates $template $index]} {
             dict set table $index [dict get $liberty_templates $template $index]
         } else {
             error "char: $liberty_path line [dict get $node line]: $type has no $index\
-                and neither has its template '$template'; only 2-D tables are read"
+                and neither has its template '$template'"
         }
     }
 
@@ -274,6 +280,17 @@ proc char::liberty_table_group {node} {
     foreach text [dict get $entry args] line [dict get $entry lines] {
         lappend rows [liberty_numbers $text $line "$type value"]
     }
+    if {$single} {
+        set count [llength [dict get $table index_1]]
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != $count} {
+            error "char: $liberty_path line [dict get $entry line]: $type along index_1 alone\
+                needs one row of $count values"
+        }
+        dict set table values [lindex $rows 0]
+        dict set table dimensions 1
+        return $table
+    }
+    dict set table dimensions 2
 
     set columns [llength [dict get $table index_2]]
     set row 0
@@ -393,6 +410,13 @@ proc char::liberty_cell_group {group} {
             }
         } elseif {$type eq "leakage_power"} {
             dict lappend cell leakage_power [dict get $child simple]
+        } elseif {$type eq "ff"} {
+            if {[dict exists $cell ff]} {
+                error "char: $liberty_path line [dict get $child line]: cell\
+                    [liberty_name $group] has two ff groups"
+            }
+            dict set cell ff [dict create names [dict get $child args] \
+                                  attributes [dict get $child simple]]
         }
     }
     return $cell

@@ -158,10 +158,15 @@ proc char::verilog_function {function inputs {context function}} {
 }
 
 # ------------------------------------------------------------ delays
-# The FO4 point is the middle entry of both indices.
+# The FO4 point is the middle entry of both indices; a table along one
+# index takes its middle entry.
 proc char::verilog_middle {table what} {
+    set indices {index_1 index_2}
+    if {[dict exists $table dimensions] && [dict get $table dimensions] == 1} {
+        set indices {index_1}
+    }
     set place {}
-    foreach index {index_1 index_2} {
+    foreach index $indices {
         set count [llength [dict get $table $index]]
         if {$count % 2 == 0} {
             error "char: $what has an $index of $count entries;\
@@ -286,7 +291,7 @@ proc char::verilog_edge {cell output key term inputs} {
     return [list [expr {$inverse eq "!" ? "negedge" : "posedge"}] $pin]
 }
 
-proc char::verilog_sequential {cell ports description} {
+proc char::verilog_sequential {cell ports description {library ""}} {
     variable verilog_power
     set signals {}
     foreach port $ports {
@@ -344,8 +349,130 @@ proc char::verilog_sequential {cell ports description} {
     foreach {output terms} $description {
         lappend lines "    assign $output = [dict get $terms state];"
     }
-    lappend lines "" "    // No specify block, as the typical Liberty does not hold this cell yet"
+    if {$library eq ""} {
+        lappend lines "" "    // No specify block, as the typical Liberty does not hold this cell yet"
+    } else {
+        lappend lines "" {*}[verilog_flop_specify $library $cell $description $inputs]
+    }
     return [verilog_module $cell $lines]
+}
+
+# ------------------------------------------------------------ flop timing
+# The ff group of the Liberty must state what char/cells.tcl does
+proc char::verilog_flop_agrees {library cell description} {
+    set path [dict get $library path]
+    set data [liberty_cell $library $cell]
+    if {![dict exists $data ff]} {
+        error "char: $cell: $path holds this cell with no ff group"
+    }
+    set ff [dict get $data ff]
+    if {[llength $description] != 2} {
+        error "char: $cell: a specify block is written for a flop with one output"
+    }
+    lassign $description output terms
+    if {[lindex [dict get $ff names] 0] ne [dict get $terms state]} {
+        error "char: $cell: the ff group of $path names the state\
+            [lindex [dict get $ff names] 0], char/cells.tcl [dict get $terms state]"
+    }
+    foreach key {clocked_on next_state clear} {
+        set ours [expr {[dict exists $terms $key] ? [dict get $terms $key] : ""}]
+        set theirs [expr {[dict exists $ff attributes $key] ? [dict get $ff attributes $key] : ""}]
+        if {[string map {" " ""} $ours] ne [string map {" " ""} $theirs]} {
+            error "char: $cell: $key is \"$theirs\" in $path and \"$ours\" in char/cells.tcl"
+        }
+    }
+}
+
+# The middle entry of each of a timing group's tables of these kinds
+proc char::verilog_group_middles {arc kinds what} {
+    set found {}
+    foreach kind $kinds {
+        if {[dict exists $arc tables $kind]} {
+            lappend found [verilog_middle [dict get $arc tables $kind] "$what, $kind"]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "char: $what has none of the tables [join $kinds {, }]"
+    }
+    return $found
+}
+
+# The timing groups of a pin by timing_type, each type once
+proc char::verilog_timing_types {library cell pin} {
+    set found {}
+    foreach arc [dict get [liberty_pin $library $cell $pin] timing] {
+        set type [expr {[dict exists $arc timing_type] ? [dict get $arc timing_type] : "combinational"}]
+        set related [expr {[dict exists $arc related_pin] ? [dict get $arc related_pin] : ""}]
+        if {[dict exists $found $type]} {
+            error "char: $cell: pin $pin has two timing groups of type $type"
+        }
+        dict set found $type [dict merge $arc [dict create related_pin $related]]
+    }
+    return $found
+}
+
+# For each timing type of a pin, the larger middle entry of its rise and
+# fall constraint tables
+proc char::verilog_flop_limits {library cell pin kinds} {
+    set types [verilog_timing_types $library $cell $pin]
+    set limits {}
+    foreach type $kinds {
+        if {![dict exists $types $type]} {
+            error "char: $cell: $pin has no $type timing group in [dict get $library path]"
+        }
+        lappend limits [tcl::mathfunc::max {*}[verilog_group_middles [dict get $types $type] \
+            {rise_constraint fall_constraint} "$cell: $type of $pin"]]
+    }
+    return $limits
+}
+
+# Delays at the FO4 point and the middle entry of each constraint table
+# of the typical Liberty. Setup, hold, recovery and removal take the
+# larger of the rise and fall tables.
+proc char::verilog_flop_specify {library cell description inputs} {
+    verilog_flop_agrees $library $cell $description
+    lassign $description output terms
+    set clock [lindex [verilog_edge $cell $output clocked_on [dict get $terms clocked_on] $inputs] 1]
+    set data [dict get $terms next_state]
+    lassign [verilog_edge $cell $output clear [dict get $terms clear] $inputs] clear_edge clear
+    set release [expr {$clear_edge eq "negedge" ? "posedge" : "negedge"}]
+    set paths {}
+    set checks {}
+
+    set types [verilog_timing_types $library $cell $output]
+    foreach type {rising_edge clear} {
+        if {![dict exists $types $type]} {
+            error "char: $cell: $output has no $type timing group in [dict get $library path]"
+        }
+    }
+    lassign [verilog_group_middles [dict get $types rising_edge] {cell_rise cell_fall} \
+                 "$cell: $clock to $output"] rise fall
+    lappend paths [format "        (posedge %s => (%s +: %s)) = (%.3f, %.3f);" $clock $output $data $rise $fall]
+    lassign [verilog_group_middles [dict get $types clear] {cell_fall} "$cell: $clear to $output"] fall
+    lappend paths [format "        (%s %s => (%s +: %s)) = (%.3f, %.3f);" $clear_edge $clear $output $clear $fall $fall]
+
+    set limits [verilog_flop_limits $library $cell $data {setup_rising hold_rising}]
+    lappend checks [format "        \$setuphold(posedge %s, %s, %.3f, %.3f);" $clock $data {*}$limits]
+    set limits [verilog_flop_limits $library $cell $clear {recovery_rising removal_rising}]
+    lappend checks [format "        \$recrem(%s %s, posedge %s, %.3f, %.3f);" $release $clear $clock {*}$limits]
+
+    foreach pin [list $clock $clear] {
+        set types [verilog_timing_types $library $cell $pin]
+        if {![dict exists $types min_pulse_width]} {
+            error "char: $cell: $pin has no min_pulse_width timing group in [dict get $library path]"
+        }
+        set arc [dict get $types min_pulse_width]
+        foreach {kind edge} {rise_constraint posedge fall_constraint negedge} {
+            if {[dict exists $arc tables $kind]} {
+                set width [verilog_middle [dict get $arc tables $kind] "$cell: pulse width of $pin"]
+                lappend checks [format "        \$width(%s %s, %.3f);" $edge $pin $width]
+            }
+        }
+    }
+    set note "Delays are the typical Liberty's values at the FO4 point, the\
+        middle of each table; timing checks are the middle entries of its constraint\
+        tables, setup, hold, recovery and removal the larger of rise and fall."
+    return [list "    // $note" "    specify" {*}$paths {*}$checks "    endspecify"]
 }
 
 # ------------------------------------------------------------ module text
@@ -397,8 +524,10 @@ proc char::verilog_module {cell lines} {
 }
 
 # ------------------------------------------------------------ generator
-# A flop may be written before the Liberty holds it. Every other cell
-# takes its function from the Liberty and must be there.
+# A flop takes its function from char/cells.tcl, which the Liberty's ff
+# group must state as well, and its specify block from the Liberty; one
+# that the Liberty does not hold is written without delays. Every other
+# cell takes its function from the Liberty and must be there.
 proc char::verilog_generate {liberty cell netlist} {
     set library [read_liberty $liberty]
     set description [sequential $cell]
@@ -407,8 +536,7 @@ proc char::verilog_generate {liberty cell netlist} {
         return [verilog_model $library $cell [verilog_ports $netlist $cell]]
     }
     if {$cell in [liberty_cells $library]} {
-        error "char: $cell: $liberty holds this flop, and the model cannot take\
-            a flop's delays from the Liberty yet"
+        return [verilog_sequential $cell [verilog_ports $netlist $cell] $description $library]
     }
     return [verilog_sequential $cell [verilog_ports $netlist $cell] $description]
 }

@@ -63,9 +63,12 @@ it is built.
        both sides and a run that never crosses VDD/2; ``signoff`` ``arcs``
        re-simulates every corner's tables and ``logic`` runs with the
        Liberty step at tt, ss and ff and ``step_ns`` at sf and fs
-       (datasheet, section 6.1). The flop has no Liberty yet, so its own
-       ``step_ns`` of 3 ms steps its vectors at every corner, above its
-       slowest CLK to Q of 1.05 ms (ss_n40C_0v40, extracted, 2 fF).
+       (datasheet, section 6.1). The flop's sessions take their windows
+       from a calibration of the flop itself at each corner, and fail an
+       edge or a search whose output does not settle; ``signoff``
+       ``arcs`` re-simulates its delays, constraints, energy and leakage
+       at tt, ss and ff, and ``logic`` passes at all five corners
+       (datasheet, section 6.6).
    * - R4
      - high
      - The default gmin of 1e-12 S adds a current as large as a device's
@@ -145,8 +148,9 @@ it is built.
      - One deck per corner for all pairs, one ngspice session per cell and
        corner, and a measured two-core time.
      - One ngspice session per cell and corner, side by side under
-       ``make -j``. CI log times and ``taskset -c 0,1`` runs, in the
-       datasheet, sections 6.5 and 7.
+       ``make -j``, and the flop's searches in one session per arc and
+       corner. CI log times and ``taskset -c 0,1`` runs, in the
+       datasheet, sections 6.5, 6.6 and 9.
    * - R11
      - low
      - A down-sweep ends slightly below 0 V and a 0.7 mV step ends short of
@@ -239,9 +243,10 @@ their coverage are listed below.
        a slowest FO4 delay of 30.2 us (``kisma__nand3_1`` falling at fs;
        datasheet, section 4.2) and 29.6 us for ``kisma__stinv_1`` falling
        at fs (section 4.3); ``signoff`` ``logic`` passes at sf and fs for
-       every cell. The flop sets ``step_ns`` to 3 ms, above its slowest
-       CLK to Q of 1.05 ms, and passes ``logic`` at sf and fs. The macro
-       sets its own when it is built (pending).
+       every cell. The flop sets ``step_ns`` to 50 us, above its slowest
+       delay of 28.8 us at sf and fs, and passes ``logic`` there; at tt,
+       ss and ff its Liberty sets the step (datasheet, section 2.1). The
+       macro sets its own when it is built (pending).
    * - T3
      - high
      - No release could be cut while comparison rows stood for cells that
@@ -267,7 +272,10 @@ their coverage are listed below.
      - One-dimensional macro tables, seeded bisections and measured
        two-core times.
      - Two-core times in each closing note and in the datasheet,
-       section 8.
+       sections 6.6 and 9. The flop's constraint searches run one ngspice
+       session per arc and corner, on three slew points per axis, and
+       its characterisation time per corner is measured on eight cores
+       and under ``taskset -c 0,1``.
 
 4 Findings of the Fourth Review
 ===============================

@@ -411,9 +411,9 @@ test verilog-7.12 {state with the name of a port} -body {
 test verilog-7.13 {garbled next_state} -body {
     models::flop {Q {state IQ clocked_on CLK_N next_state (D&EN}}
 } -returnCodes error -result {char: kisma__flop_1: next_state of Q "(D&EN": the function ends early}
-test verilog-7.14 {a Liberty that holds the flop is not yet read for its delays} -body {
+test verilog-7.14 {a Liberty that holds the flop without its timing groups} -body {
     models::generate flop.lib kisma__dfrlc_1 flop.spice
-} -returnCodes error -match glob -result {char: kisma__dfrlc_1: *flop.lib holds this flop, and the model cannot take a flop's delays from the Liberty yet}
+} -returnCodes error -match glob -result {char: kisma__dfrlc_1: Q has no rising_edge timing group in *flop.lib}
 test verilog-7.15 {flop with a missing Liberty file} -body {
     models::generate missing.lib kisma__dfrlc_1 flop.spice
 } -returnCodes error -match glob -result {char: cannot read the Liberty file *missing.lib}

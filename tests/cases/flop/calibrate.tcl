@@ -1,0 +1,1 @@
+spacing 0.000325014 delay_rise 3.52061E-06 delay_fall 5.19824E-06 delay_clear 6.32557E-06 settle 8.43383e-6 cap_data_rise 3.79168829016175 cap_data_fall 3.4881908965327995 cap_clock_rise 1.2308650000177797 cap_clock_fall 1.1223324996998032 cap_clear_assert 3.455403244396 cap_clear_release 3.112000003844574

@@ -7,7 +7,7 @@ KISMA is a standard-cell library for SKY130 that runs well below 1.8 V, with 0.4
 Two commands do all the set-up on a fresh machine:
 
     make          # every view (layout, GDS, LEF, Liberty and Verilog of each cell) and the test block
-    make test     # builds the views, runs the tcltest and pytest suites and the flop vector check, then signoff run signoff/kisma.toml
+    make test     # builds the views, runs the tcltest and pytest suites, then signoff run signoff/kisma.toml
 
 `make test` ends with the verdict of `signoff`, the sign-off command that the project needs on the machine. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which CI prints on every run.
 
@@ -35,7 +35,7 @@ The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenRO
 | `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
-| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), and the flop vector check |
+| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), and the second simulation of the flop's setup and hold |
 | `snm/`            | noise margin tools; so far `nearest.py`, which finds the input nearest a gate's output from its netlist |
 | `study/`          | sizing studies: DC sweeps, pair noise margins, Schmitt hysteresis, the flop's loops, and FO4 energy per candidate |
 | `compare/`        | each cell against its nearest `sky130_fd_sc_hd` cell, both extracted |
