@@ -2,18 +2,9 @@
 # flop.tcl                  sequential arcs of a rising-edge flop
 # ======================================================================
 
-# A flop is characterised in sessions of its own, one ngspice session per
-# arc and corner, so that make -j spreads them over the cores:
-#   calibrate  CLK to Q and clear to Q settle times and pin charges at the
-#              FO4 point, which set every later window
-#   clkq       CLK to Q over the slew and load grid, with the clock's own
-#              energy on the two quiet edges that follow
-#   resetq     clear to Q over the grid, in each clock and data state
-#   setup hold recovery removal pulse
-#              constraints, each found by bisection
-#   leakage    one operating point per state
-# Each instance of the flop in a session has supplies and inputs of its
-# own, so that its charges are its own.
+# Each arc of a flop has an ngspice session of its own at each corner, so
+# that make -j spreads the searches over the cores. Every copy of the flop
+# in a session has its own supply and inputs, so its charges are its own.
 
 namespace eval char {
     # The constraint criterion, stated in the Liberty header: the output
@@ -34,13 +25,13 @@ namespace eval char {
     variable prep_windows 1.5
     # Time steps per window
     variable window_steps 200
-    # The first calibration pass spaces its steps by this many FO4 delays
+    # The calibration spaces its steps by this many FO4 delays
     variable calibration_spacing 400
     variable flop_sessions {clkq resetq setup hold recovery removal pulse leakage}
 }
 
 # ------------------------------------------------------------ roles
-# Pins of a rising-edge flop with an optional clear, from its ff terms
+# Pins of a rising-edge flop with a clear, from its ff terms
 proc char::flop_roles {cell} {
     set description [sequential $cell]
     if {[llength $description] == 0} {
@@ -93,7 +84,6 @@ proc char::flop_levels {roles clock data clear} {
 #   expect  the output's level at the end
 #   switch  1 if the events make the output switch, 0 if it must stand
 #   from    {shift sign} of the edge that the delay is taken from
-#   watch   pin whose ramp the events use: r_<pin> of the point
 proc char::flop_instance {name prep events expect switch from} {
     return [dict create name $name prep $prep events $events expect $expect \
                 switch $switch from $from]

@@ -279,21 +279,22 @@ that they drive, through a space left in the upper pFET row. The cell is
 kit's ``sky130_fd_sc_hd__dfrtp_1``, so it misses the nine-site target of
 section 5 and stands in ``signoff/pending``.
 
-``signoff`` ``logic`` runs the flop's own vectors (clock a 1 and a 0
-through, clear with the clock low and high, release the clear) with a
-step of 3 ms, above its slowest CLK to Q of 1.05 ms at ss_n40C_0v40
-(extracted, 2 fF load, Q settled within 10 % of the rail; 4.8 us at tt).
-The extracted flop passes at tt, ss, sf and fs. At ff_125C_0v40
-``signoff`` integrates with a maximum time step of 0.5 ms, a sixth of the
-vector step, while the latches switch in about 0.1 us there, and it finds
-Q high after step 12 where the model gives 0. The same deck with a
-maximum step of 5 us or 1 us agrees with the model at every step. The
-own check ``make flopvectors`` (``benches/flop_vectors.py``) runs the
-same vectors with 25 us edges on a 200 ns step at all five corners,
-repeats ff at 50 ns and requires the two to agree, and stands in for that
-corner. With a 1 us step its ff run also went wrong, at step 4, which
-is the step size at which the latches' regeneration is no longer
-resolved.
+``signoff`` ``logic`` walks the states of the flop's Liberty function at
+all five corners, 54 steps at the Liberty corners and 96 at sf and fs,
+and the extracted flop follows the model at every step. At tt, ss and ff
+the vector step follows from the Liberty's slowest delay. At sf and fs,
+which have no Liberty, it is the flop's ``step_ns`` of 50 us, above its
+slowest delay there (section 6.6). A longer step would not be safer.
+``signoff`` measures the energy of an edge over a window that grows with
+the step and subtracts the leakage of the state after the edge, and at
+ff_125C_0v40 the flop's leakage differs by up to 1.6 nW between states, so
+a step of milliseconds buries the 3.4 fJ of a CLK to Q pair in that
+difference.
+
+The timing arcs, constraints, pin capacitance, energy and leakage of the
+flop are in the Liberty at all three Liberty corners (section 6.6), and
+the Verilog model's ``specify`` block takes its delays and timing checks
+from the typical Liberty.
 
 3 Tap Spacing
 =============
@@ -889,9 +890,10 @@ against the 1.2 fF row of the clock pin bench.
 The Liberty views are written by ``char/char.tcl`` from the netlists that
 ``signoff extract`` writes, on the kit's combined models and with the
 simulator options of ``[spice] options`` in ``signoff/kisma.toml``. Every
-cell runs in one ngspice session per corner, in a run folder of its own,
-with one operating point per input state and one transient per grid point,
-each started by ``alterparam`` and ``reset``.
+combinational cell runs in one ngspice session per corner, in a run
+folder of its own, with one operating point per input state and one
+transient per grid point, each started by ``alterparam`` and ``reset``.
+The flop runs in a session per arc and corner (section 6.6).
 
 6.1 Grid and Windows
 --------------------
@@ -1101,7 +1103,8 @@ a cell with more reverse-biased drains at rest could pass that resolution.
 Each corner is a chain of two sessions, the calibration and then the
 cells, which run side by side. The times below are wall times of ``make
 build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
-474730a, on eight cores and under ``taskset -c 0,1``.
+474730a, on eight cores and under ``taskset -c 0,1``, before the flop
+joined the Liberty. Section 6.6 gives the times with it.
 
 .. list-table::
    :header-rows: 1
@@ -1122,6 +1125,203 @@ build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
    * - ``make lib verilog``, three corners
      - 30.4
      - 62.4
+
+6.6 Flop
+--------
+
+``kisma__dfrlc_1`` is characterised by ``char/flop.tcl`` in sessions of
+its own, one ngspice session per arc and corner, so that ``make -j`` runs
+them side by side. Every instance of the flop in a session has its own
+supply and inputs, so that its charges are its own, and every run starts
+with RESET_B low.
+
+A calibration session at each corner clocks a 1 and a 0 through the flop
+and clears it, at the FO4 slew and load of that corner. It gives the
+settle time, from the CLK or RESET_B edge until Q is within 1 % of its
+rail, and the pin capacitance of D and RESET_B. Every later session takes
+its timing from the settle time. A prep step lasts 1.5 settle times, and
+the window after a measured edge lasts three settle times plus the edge's
+ramp, widened in proportion to the load above the FO4 load. Q must stand
+within 1 % of its rail before each measured edge and at the end of each
+window, or the session stops.
+
+The sessions are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Session
+     - Runs
+     - Liberty entries
+   * - calibrate
+     - one transient
+     - D and RESET_B capacitance
+   * - clkq
+     - 49 grid points, Q rising and falling; each capturing edge is
+       followed by a falling and a rising CLK that leave Q as it is
+     - CLK to Q delay and transition, Q internal energy, CLK
+       capacitance, and the clock's own energy on the quiet edges
+   * - resetq
+     - 49 grid points, with CLK and D at each of their four levels
+     - RESET_B to Q delay and transition, the slowest of the four
+   * - setup, hold
+     - 9 points of CLK and D slew, D rising and falling
+     - ``setup_rising`` and ``hold_rising`` tables
+   * - recovery, removal
+     - 9 points of CLK and RESET_B slew
+     - ``recovery_rising`` and ``removal_rising`` tables
+   * - pulse
+     - 3 slews; CLK high and low, storing either level; RESET_B low at
+       either clock level
+     - ``min_pulse_width`` tables of CLK and RESET_B, the largest of the
+       cases
+   * - leakage
+     - one operating point for each of the 12 states of CLK, D, RESET_B
+       and Q
+     - ``leakage_power`` per state and their mean
+
+A constraint is the least time at which Q switches as the function says,
+ends within 10 % of its rail and crosses VDD/2 no more than 10 % later
+than with the event far away. For removal, where Q must stand, it must
+stay within 10 % of its rail. The Liberty header states this criterion.
+Each constraint is found by bisection. The bracket reaches one settle
+time plus both ramps to either side of the CLK edge (for a pulse, from
+one ramp to one ramp plus that reach). The probe at the far end must pass
+and gives the reference delay, and the probe at the near end must fail.
+The bracket is then halved until it is within 1 % of the settle time, in a
+count of steps set from its width, at most 10 at tt and ff and 9 at ss.
+The passing end is written, and the cell states the resolution and the
+count in a comment. A search whose far end fails, whose near end passes,
+or whose bracket is still wider than the resolution after its count
+stops the characteriser, and no figure is written. A pulse whose
+narrowest full-swing shape, one ramp wide, already stores is given that
+width. Constraint tables take the first, middle and last entries of the
+corner's slew index, three points per axis as in the kit's own Liberty.
+
+The flop's decks add ``trtol=0.15 reltol=1e-3`` to the simulator options,
+the time-step control of ``signoff``'s own transients. With ngspice's
+default truncation tolerance a quiet latch takes time steps long enough
+to move Q's transition by 3 % against a run at 1000 steps per window.
+The leakage operating points start each storage node at the level that
+``char/cells.tcl`` gives it for the state, and a copy whose Q settles
+elsewhere stops the run.
+
+The table gives the flop at the middle of each table (the FO4 slew and
+load, and the middle slew of each constraint table) from the Liberty of
+``make lib`` at commit b3081f8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Quantity
+     - tt_025C_0v40 (ns)
+     - ss_n40C_0v40 (us)
+   * - CLK to Q, rise / fall
+     - 3398 / 5171
+     - 879.5 / 1270
+   * - Q transition, rise / fall
+     - 1256 / 1601
+     - 271.6 / 366.8
+   * - RESET_B to Q, fall
+     - 6354
+     - 1511
+   * - Setup, D rise / fall
+     - 2117 / 1664
+     - 604.9 / 380.2
+   * - Hold, D rise / fall
+     - 453.7 / 302.5
+     - 121.0 / 34.56
+   * - Recovery of RESET_B
+     - 1210
+     - 380.2
+   * - Removal of RESET_B
+     - 226.8
+     - 51.85
+   * - Minimum pulse, CLK high / low
+     - 3406 / 3103
+     - 861.7 / 827.2
+   * - Minimum pulse, RESET_B low
+     - 4162
+     - 1017
+
+The other figures at the same points are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 18
+
+   * - Quantity
+     - tt_025C_0v40
+     - ss_n40C_0v40
+   * - Capacitance of CLK, D, RESET_B (fF)
+     - 1.31, 4.10, 3.30
+     - 1.26, 4.22, 3.40
+   * - Q internal energy, rise plus fall (fJ)
+     - 3.12
+     - 3.12
+   * - CLK's own energy on quiet edges, rise plus fall (fJ)
+     - 1.33
+     - 1.31
+   * - Mean leakage (pW)
+     - 2.14
+     - 0.000357
+   * - ``max_capacitance`` of Q (fF)
+     - 48.1
+     - 35.1
+
+D takes 4.1 fF because, with CLK low, its edge drives m1 through the open
+input gate and flips the master. The Liberty gives no internal energy for
+D or RESET_B edges that leave Q as it is. The setup is about two thirds
+of CLK to Q, and the hold is positive, since the master's input gate
+closes only after the two clock inverters have switched.
+
+``signoff`` ``arcs`` re-simulates the delay and slew tables, every
+constraint kind at one grid point (the cell must store at the table's
+value and be disturbed 30 % short of it), the pin capacitance, the
+energy and the leakage at all three corners. A second simulation,
+``benches/flop_constraint.py``, shares no code with the characteriser.
+It reads one setup or hold entry from the Liberty and runs the flop with
+D moved 10 % inside and 10 % outside it, where Q must and must not meet
+the criterion. ``tests/test_flop_constraint.py`` runs it on the built tt
+Liberty at setup rise (501 ns, 501 ns), where the value is 2117 ns, and at
+hold rise (4010 ns, 501 ns), where it is 2365 ns, about 30 times the
+bisection's resolution of 80 ns. The same test fails copies of the
+Liberty with that setup entry negated, doubled and halved. Hold entries
+within a few resolutions of zero cannot be confirmed this way: at five
+such points the flop also stores 10 % outside the value, so those values
+lie on the safe side by more than 10 %.
+
+The characterisation times are given in the table below. Each is the
+wall time of ``make build/lib/kisma__CORNER.lib`` from an empty
+``build/char`` at commit b3081f8, on eight cores and under ``taskset -c
+0,1``, and includes the other cells, which take under 30 s per corner.
+On eight cores each corner waits for the flop's slowest session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 15 15
+
+   * - Run
+     - 8 cores (s)
+     - 2 cores (s)
+   * - tt_025C_0v40
+     - 114
+     - 300
+   * - ss_n40C_0v40
+     - 117
+     - 261
+   * - ff_125C_0v40
+     - 142
+     - 313
+   * - ``make lib verilog views``, three corners
+     - 303
+     - not run alone
+
+The three corners take 5.0 minutes together on eight cores and 14.6
+minutes one after another on two, against the 8 and 30 minutes that
+the KISMA Architecture, section 6.1, estimates for characterisation.
 
 7 Test Block
 ============
