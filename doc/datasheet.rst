@@ -1142,8 +1142,8 @@ rail, and the pin capacitance of D and RESET_B. Every later session takes
 its timing from the settle time. A prep step lasts 1.5 settle times, and
 the window after a measured edge lasts three settle times plus the edge's
 ramp, widened in proportion to the load above the FO4 load. Q must stand
-within 1 % of its rail before each measured edge and at the end of each
-window, or the session stops.
+within 1 % of its rail before each measured edge, and in the delay
+sessions at the end of each window as well, or the session stops.
 
 The sessions are listed in the table below.
 
@@ -1163,7 +1163,7 @@ The sessions are listed in the table below.
      - CLK to Q delay and transition, Q internal energy, CLK
        capacitance, and the clock's own energy on the quiet edges
    * - resetq
-     - 49 grid points, with CLK and D at each of their four levels
+     - 49 grid points, in each of the four states of CLK and D
      - RESET_B to Q delay and transition, the slowest of the four
    * - setup, hold
      - 9 points of CLK and D slew, D rising and falling
@@ -1202,7 +1202,7 @@ corner's slew index, three points per axis as in the kit's own Liberty.
 The flop's decks add ``trtol=0.15 reltol=1e-3`` to the simulator options,
 the time-step control of ``signoff``'s own transients. With ngspice's
 default truncation tolerance a quiet latch takes time steps long enough
-to move Q's transition by 3 % against a run at 1000 steps per window.
+to shift Q's transition against a run with five times as many steps.
 The leakage operating points start each storage node at the level that
 ``char/cells.tcl`` gives it for the state, and a copy whose Q settles
 elsewhere stops the run.
@@ -1289,9 +1289,8 @@ Liberty at setup rise (501 ns, 501 ns), where the value is 2117 ns, and at
 hold rise (4010 ns, 501 ns), where it is 2365 ns, about 30 times the
 bisection's resolution of 80 ns. The same test fails copies of the
 Liberty with that setup entry negated, doubled and halved. Hold entries
-within a few resolutions of zero cannot be confirmed this way: at five
-such points the flop also stores 10 % outside the value, so those values
-lie on the safe side by more than 10 %.
+within a few resolutions of zero cannot be confirmed this way, because
+their 10 % steps are smaller than the resolution.
 
 The characterisation times are given in the table below. Each is the
 wall time of ``make build/lib/kisma__CORNER.lib`` from an empty
@@ -1601,13 +1600,12 @@ the feedback nFET alone keeps 61.6 mV.
 =====================
 
 The whole CI run, ``bash .ci/run`` on a clean clone, builds the eleven
-cells, extracts them, characterises the ten that have a Liberty entry at
-three corners, writes their Verilog models, places and routes the test
-block, runs the tcltest and pytest suites, the tap spacing check and the
-flop's vector check, and ends with ``signoff run signoff/kisma.toml``.
-``make`` runs one job per core. The table gives both runs at commit
-246f71f, on the 8-core machine and restricted to two cores with
-``taskset -c 0,1 bash .ci/run``.
+cells, extracts them, characterises them at three corners (the flop in a
+session per arc), writes their Verilog models, places and routes the test
+block, runs the tcltest and pytest suites and the tap spacing check, and
+ends with ``signoff run signoff/kisma.toml``. ``make`` runs one job per
+core. The table gives both runs at commit 1830511, on the 8-core machine
+and restricted to two cores with ``taskset -c 0,1 bash .ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -1617,16 +1615,16 @@ flop's vector check, and ends with ``signoff run signoff/kisma.toml``.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 407
-     - 1101
+     - 491
+     - 1249
    * - ``bash .ci/run``, wall time
-     - 409
-     - 1103
+     - 493
+     - 1251
 
-``make flopvectors`` runs the flop's vectors at five corners and ff again
-at a quarter of the time step. It takes about 4 minutes of the 8-core
-run and 10 minutes of the 2-core run, ff's repeat at 50 ns being the
-longest session.
+The flop's characterisation is the largest part of both runs (section
+6.6), and ``signoff`` spends 148 s of the two-core run on ``arcs``. The second simulation of the flop's setup and hold
+adds five ngspice runs to the pytest suite, which takes 77 s on eight
+cores and 105 s on two.
 
 The hysteresis bench adds twenty ngspice runs to ``signoff run`` (about
 30 s each, most of it gmin stepping at the sweep points) and the fault
