@@ -355,15 +355,7 @@ proc char::lib_output {port function arcs slews loads} {
         append text "            max_capacitance : [lib_number $max_load];\n"
         append text "            max_transition : [lib_number [expr {[lindex $slews end] * 1e9}]];\n"
     }
-    # indent the nested groups one level
-    foreach block [list $timing $power] {
-        foreach line [split [string trimright $block \n] \n] {
-            if {$line ne ""} {
-                append text "    $line\n"
-            }
-        }
-    }
-    append text "        }\n"
+    append text [lib_indent $timing] [lib_indent $power] "        }\n"
     return $text
 }
 

@@ -1322,6 +1322,15 @@ The three corners take 5.0 minutes together on eight cores and 14.6
 minutes one after another on two, against the 8 and 30 minutes that
 the KISMA Architecture, section 6.1, estimates for characterisation.
 
+The flop's delays at sf_025C_0v40 and fs_025C_0v40, which have no
+Liberty, set its ``step_ns`` (section 2.1). Its calibration at those
+corners (``tclsh char/char.tcl --build DIR calibrate CORNER``, then ``flop
+CORNER kisma__dfrlc_1 calibrate``, at commit adedb7c, into the FO4 load)
+gives CLK to Q of 12.7 us rising and 10.8 us falling at sf, and RESET_B to
+Q of 24.7 us. At fs it prints 11.0 us, 28.8 us and 21.2 us before it stops,
+because Q's low level there is 26 mV, 6.6 % of VDD, outside the 1 % settle
+rule of the characteriser though within the 10 % of ``logic``.
+
 7 Test Block
 ============
 
