@@ -38,7 +38,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 LEF      := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 
-.PHONY: all layout lef views extract lib verilog block compare test unit tapspace clean
+.PHONY: all layout lef views extract lib verilog block compare mismatch test unit tapspace clean
 
 all: views block
 
@@ -174,6 +174,19 @@ build/extracted/.kit_stamp: $(CONFIG)
 compare: build/extracted/.stamp build/extracted/.kit_stamp
 	$(PYTHON) compare/kit_compare.py --corner tt_025C_0v40 --corner ss_n40C_0v40 \
 	    --jobs 4 --work build/compare $(COMPARE_CELLS)
+
+# ------------------------------------------------------------ mismatch
+# Hold and switch counts of the flop and the Schmitt inverter at
+# fs_025C_0v40 under the kit's mismatch models, each with its own sample
+# count; tests/test_mismatch.py holds them to the limit
+MISMATCH_CELLS := kisma__dfrlc_1 kisma__stinv_1
+
+mismatch: build/extracted/.stamp
+	@mkdir -p build/mismatch
+	for cell in $(MISMATCH_CELLS); do \
+	    $(PYTHON) benches/mismatch.py $$cell --jobs $(shell nproc) --work build/mismatch \
+	        | tee build/mismatch/$$cell.txt || exit 1; \
+	done
 
 # ------------------------------------------------------------ tests
 # Both suites run, so both counts reach the CI summary

@@ -343,3 +343,148 @@ their coverage are listed below.
        inverter's area and the three gates' leakage, and no energy at
        10 kHz is computed yet. Both wait for the energy and area pass of
        the three gates.
+
+5 Findings of the Fifth Review
+==============================
+
+The fifth review read the plan's changes for the flop's CLK net and
+output stage, the clock-pin bench's second method and the clock energy
+bench. Its findings and their coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - ``char::flop_roles`` refuses a flop without a clear, so the kit's
+       dfxtp_1 chain had no CLK to Q and the energy bench no period.
+     - ``char/`` starts a flop without a clear by clocking the wanted
+       level in over two cycles.
+     - The clock energy bench and its tcltest case, which are not built
+       yet (``tools:energy`` in ``signoff/pending``).
+   * - V2
+     - medium
+     - At ss_n40C_0v40 the kit's dfrtp_1 never captures a 1 and dfxtp_1
+       takes 0.83 s, so a bound would report a failure as slowness.
+     - The comparison reports the kit flop's failure there.
+     - The flop table of ``make compare``, not built yet
+       (``tools:compare`` in ``signoff/pending``).
+   * - V3
+     - medium
+     - The ``.ac`` second method of the clock-pin bench at 1 kHz reads
+       22 % low at ss_n40C_0v40.
+     - ``.ac`` at 1 mHz, repeated at 10 mHz within 0.5 %.
+     - The clock-pin bench, not built yet
+       (``kisma:spec:clock_cap_dfrlc_1`` in ``signoff/pending``).
+   * - V4
+     - low
+     - The flop's 13 pFETs cannot fit nine sites.
+     - Ten sites for the present circuit, nine only with fewer or shorter
+       pFETs.
+     - The flop's LEF size and ``compare:kisma__dfrlc_1:area`` in
+       ``signoff/pending`` (13 sites as drawn).
+
+6 Findings of the Review of the Stage-3 Cells
+=============================================
+
+The sixth review read the plan's changes for the two-input gates, the
+drive cells, the clock spine and the Schmitt NAND2. None of these cells
+is drawn yet, so every finding is covered by a part that stands in
+``signoff/pending``, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - Schmitt NAND2 copies in the hysteresis deck make the sweeps at fs
+       chatter, so the Schmitt inverter's row fails as well.
+     - Each input of the Schmitt NAND2 in a deck of its own.
+     - ``kisma:spec:hysteresis_stnand2_1`` and
+       ``cells:kisma__stnand2_1``.
+   * - W2
+     - medium
+     - A drive defined on both edges copies the inverter's edge ratio
+       into the clock spine.
+     - Drive N is N times the weaker-edge current on each edge, and the
+       spine is sized for its own balance.
+     - ``cells:kisma__inv_4``, ``cells:kisma__buf_2`` and
+       ``cells:kisma__buf_4``.
+   * - W3
+     - medium
+     - OpenROAD takes ``kisma__stinv_1`` for an equivalent of
+       ``kisma__inv_1`` and repair may swap them.
+     - ``set_dont_use`` and ``set_dont_touch`` on the Schmitt cells, and a
+       check that each keeps its cell.
+     - ``tools:block_rtl`` and ``tools:block_timing``.
+   * - W4
+     - low
+     - The sizing study's length grid cannot reach the 0.19 um pFETs of
+       the two-input gates.
+     - The grid gains 0.17 and 0.19 um.
+     - ``cells:kisma__nand2_1`` and ``cells:kisma__nor2_1``.
+   * - W5
+     - low
+     - ``snm/nearest.py`` refuses the Schmitt NAND2.
+     - The nearest input is the one common to every network on the
+       output.
+     - ``cells:kisma__stnand2_1``.
+
+7 Findings of the Review of the Clock Spine and the Antenna Diode
+=================================================================
+
+The seventh review read the plan's changes for the antenna diode, its
+specification row and the clock spine's sizing. Neither cell is drawn
+yet, and the rows below name the pending parts that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - A diode of the kit's size leaks 42.9 pA at 125 C, over the 20 pA
+       row.
+     - A one-contact junction, 16.8 pA at 125 C.
+     - ``kisma:spec:diode_leak_diode_2`` and ``cells:kisma__diode_2``.
+   * - X2
+     - high
+     - Under the lvtn band Magic extracts the junction as the ``_lvt``
+       diode, so LVS against the plain device fails.
+     - The schematic names the ``_lvt`` device.
+     - ``signoff`` ``lvs`` of ``cells:kisma__diode_2``.
+   * - X3
+     - high
+     - ``repair_antennas -diode_cell`` is no flag, and after routing the
+       fillers leave no site for a diode.
+     - Fillers removed, repair, routing, fillers again, and a block net
+       that violates.
+     - ``tools:block_rtl``, with ``cells:kisma__diode_2``.
+   * - X4
+     - medium
+     - A spine of 1.28/0.15 um pFET fingers keeps only 65.5 mV with the
+       Schmitt receiver at fs.
+     - Five 2.36/0.15 um pFET fingers, 72.8 mV.
+     - ``cells:kisma__inv_4``.
+   * - X5
+     - low
+     - A hand check of the diode by area alone reads 2.2 times low.
+     - Area and perimeter terms scaled from 30 C, plus gmin.
+     - The diode bench, with ``cells:kisma__diode_2``.

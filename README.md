@@ -35,7 +35,7 @@ The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenRO
 | `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
-| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), and the second simulation of the flop's setup and hold |
+| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), the second simulation of the flop's setup and hold, and the mismatch bench |
 | `snm/`            | noise margin tools; so far `nearest.py`, which finds the input nearest a gate's output from its netlist |
 | `study/`          | sizing studies: DC sweeps, pair noise margins, Schmitt hysteresis, the flop's loops, and FO4 energy per candidate |
 | `compare/`        | each cell against its nearest `sky130_fd_sc_hd` cell, both extracted |
@@ -56,4 +56,5 @@ Everything under `build/` is generated. `make views` copies the LEF, Liberty and
 | `views`   | committed LEF, Liberty and Verilog                    |
 | `block`   | `build/block/final.odb`, `final.def` and `final.gds`, the routed test block |
 | `compare` | `compare/results.csv` and `compare/kit_compare.md`, the kit comparison at tt_025C_0v40 and ss_n40C_0v40 |
+| `mismatch` | `build/mismatch/CELL.txt`, hold and switch counts of the flop and the Schmitt inverter under mismatch at fs_025C_0v40 |
 | `test`    | the built views and test block, unit tests, then `signoff run signoff/kisma.toml` |
