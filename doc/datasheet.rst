@@ -215,8 +215,8 @@ other cells.
 
 ``kisma__dfrlc_1`` is a static master-slave flop that captures D on the
 rising edge of CLK and clears Q asynchronously while RESET_B is low. CLK
-drives one minimum inverter, whose output clkn drives a second inverter
-for clkp, so the CLK pin sees two gates and nothing else. The master is
+drives one inverter, whose output clkn drives a second inverter for
+clkp, so the CLK pin sees two gates and nothing else. The master is
 open while CLK is low. Its input gate passes D to m1, a NAND of m1 and
 RESET_B drives m2, and an inverter of m2 closes the loop back to m1
 through a feedback gate that conducts only while CLK is high. The slave
@@ -260,13 +260,18 @@ The pins are given in the table below.
      - supply
      - met1 rails as in every cell
 
-Every device is 0.42 um wide. The clock inverters, the nFETs and the
-output inverter are 0.15 um long, and every pFET inside the two latches
-is 0.20 um long. At fs a 0.15 um pFET that is off leaks about as much as
-a stack of two 0.42 um nFETs carries, so with short pFETs the master NAND
-could not pull m2 below 0.36 V. The longer pFET also centres each latch
-stage's switching point between sf and fs, which is what gives the
-loops their margin with every nFET at the minimum width (section 4.4).
+Every device is 0.42 um wide and every nFET is 0.15 um long. Every pFET
+inside the two latches and the output pFET are 0.20 um long, and the
+pFETs of both clock inverters are 0.18 um long. At fs a 0.15 um pFET that
+is off leaks about as much as a stack of two 0.42 um nFETs carries, so
+with short pFETs the master NAND could not pull m2 below 0.36 V, and
+under the kit's mismatch the clock inverters and the output inverter
+left clkn, clkp or Q off its rail in most flops. The longer pFET also
+centres each latch stage's switching point between sf and fs, which is
+what gives the loops their margin with every nFET at the minimum width.
+The clock pFETs stop at 0.18 um. With 0.20 um the second inverter raises
+clkp so late at fs that, under mismatch, the master of some flops loses
+a 1 on the rising edge. Section 4.4 gives the study behind these lengths.
 
 The lower half holds the clock inverters and the master, and the upper
 half holds the slave and the output inverter. The master input gate and

@@ -488,3 +488,25 @@ yet, and the rows below name the pending parts that cover them.
      - A hand check of the diode by area alone reads 2.2 times low.
      - Area and perimeter terms scaled from 30 C, plus gmin.
      - The diode bench, with ``cells:kisma__diode_2``.
+
+8 Findings after the Reviews
+============================
+
+The finding below was raised on the built cells. Its failing case, fix
+and coverage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - Under mismatch at fs, 0.15 um clock and output pFETs left clkn,
+       clkp or Q off its rail in 18 of 30 flops.
+     - 0.18 um clock pFETs, 0.20 um output pFET.
+     - ``tests/test_mismatch.py``; the sizing study's mismatch screen.

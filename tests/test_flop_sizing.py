@@ -42,12 +42,17 @@ def retention(vdd=VDD):
     return {"vdd": vdd, "cases": cases}
 
 
-def row(name, charge=0.89, area=1.9, energy=1.2, mec=0.30, low=None):
+def screen(failing=0, worst=0.02):
+    return {"samples": flop.MISMATCH_SAMPLES, "failing": failing, "worst": worst,
+            "where": "clkp, clear, CLK low", "gap": 0.0}
+
+
+def row(name, charge=0.89, area=1.9, energy=1.2, mec=0.30, low=None, failing=0):
     """A candidate row that meets everything, with (corner, loop) -> MEC overrides in low."""
     figures = {label: {"master": mec, "slave": mec} for label in LABELS}
     for (label, loop), value in (low or {}).items():
         figures[label][loop] = value
-    return {"name": name, "area": area, "mec": figures,
+    return {"name": name, "area": area, "mec": figures, "mismatch": screen(failing),
             "capture": {label: capture() for label in LABELS},
             "retention": {label: retention() for label in RETENTION},
             "charge": {TT: (charge * 0.8, charge * 0.8), FF: (charge, charge - 0.001)},
@@ -136,6 +141,36 @@ def test_rising_curve_gives_no_margin():
     assert worst["master"] is None and detail[("master", "1")] > 0.15 * VDD
     assert worst["slave"] == pytest.approx(detail[("slave", "0")])
     assert list(faults) == ["master"] and faults["master"].startswith("with D = 0")
+
+
+# ------------------------------------------------------------ mismatch screen
+@pytest.mark.parametrize("failing, met", [(0, True), (1, False)])
+def test_one_failing_mismatch_sample_rejects(failing, met):
+    found = flop.failures(row("one", failing=failing), LIMIT, LABELS, RETENTION)
+    assert (not found) is met
+    if not met:
+        assert found[0].startswith(f"fs_025C_0v40 mismatch: 1 of {flop.MISMATCH_SAMPLES} "
+                                   "samples")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lower_charge_that_fails_mismatch_is_not_chosen(order):
+    low = row("low", charge=0.80, failing=2)
+    high = row("high", charge=0.95)
+    assert pick([low, high] if order == 0 else [high, low]) == "high"
+
+
+def test_a_row_without_its_screen_is_an_error():
+    candidate = row("one")
+    candidate["mismatch"] = None
+    with pytest.raises(StudyError, match="has no mismatch screen"):
+        flop.failures(candidate, LIMIT, LABELS, RETENTION)
+
+
+def test_a_row_that_fails_nominally_needs_no_screen():
+    candidate = row("one", low={("tt_025C_0v40", "slave"): 0.0})
+    candidate["mismatch"] = None
+    assert flop.failures(candidate, LIMIT, LABELS, RETENTION)
 
 
 def test_missing_corner_is_an_error():

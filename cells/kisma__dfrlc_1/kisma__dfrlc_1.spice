@@ -7,16 +7,19 @@
 * high. Each latch closes its loop through a transmission gate that is
 * off while its input gate is on. RESET_B enters the master's forward NAND
 * and the slave's feedback NAND, so both loops clear at either clock
-* level. Every pFET inside the latches is 0.20 um long: at fs a 0.15 um
-* pFET that is off leaks as much as a 0.42 um nFET stack carries, and the
-* longer pFET also centres each stage's switching point between sf and fs.
+* level. No pFET is 0.15 um long: at fs an off 0.15 um pFET leaks about a
+* third of what a minimum nFET carries, and mismatch then leaves a clock
+* phase or Q off its rail. Every latch pFET and the output pFET are
+* 0.20 um. The clock pFETs are 0.18 um, because a 0.20 um pFET in the
+* second inverter raises clkp so late at fs that the master can lose a 1
+* on the rising edge under mismatch.
 .subckt kisma__dfrlc_1 CLK D RESET_B VGND VNB VPB VPWR Q
 
 * clock phases
 XNC0 clkn CLK  VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPC0 clkn CLK  VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
+XPC0 clkn CLK  VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.18
 XNC1 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPC1 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
+XPC1 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.18
 
 * master input gate
 XNT0 m1 clkn D VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
@@ -52,5 +55,5 @@ XPG0 s1 clkp    sf   VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.20
 
 * output
 XNQ Q s1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XPQ Q s1 VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
+XPQ Q s1 VPWR VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.20
 .ends kisma__dfrlc_1

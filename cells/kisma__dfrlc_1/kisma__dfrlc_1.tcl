@@ -11,6 +11,7 @@
 set sites [kisma::param sites 13]
 set ln    0.15
 set lp    [kisma::param lp 0.20]
+set lc    [kisma::param lc 0.18]
 
 kisma::begin kisma__dfrlc_1 $sites {CLK D RESET_B VGND VNB VPB VPWR Q}
 
@@ -88,8 +89,8 @@ set u_p_high [dfr::up $p_low]
 # Lower: clock inverters A and B, then the master: X (clkn), Y (clkp),
 # Fi (m2), M1 (RESET_B), M0 (m1). Upper: G2 (RESET_B), G1 (s2), then X
 # and Y again for the slave, then S0 and Q (both s1).
-set xA  0.475
-set xB  1.075
+set xA  0.49
+set xB  1.06
 set xX  2.06
 set xY  3.065
 set xFi 4.085
@@ -97,8 +98,8 @@ set xM1 4.75
 set xM0 5.25
 set xG2 0.51
 set xG1 1.01
-set xS0 5.04
-set xQ  5.505
+set xS0 5.00
+set xQ  5.48
 set xRB 4.485
 
 # ------------------------------------------------------------ lower devices
@@ -129,7 +130,7 @@ proc dfr::strip {model y1 y2 centres lengths places} {
 }
 
 set clock_n [dfr::strip nfet_01v8_lvt $n_low $n_high [list $xA $xB] [list $ln $ln] {0.175 0.69 1.205}]
-set clock_p [dfr::strip pfet_01v8 $p_low $p_high [list $xA $xB] [list $ln $ln] {0.175 0.69 1.205}]
+set clock_p [dfr::strip pfet_01v8 $p_low $p_high [list $xA $xB] [list $lc $lc] {0.175 0.69 1.205}]
 set master_n [dfr::strip nfet_01v8_lvt $n_low $n_high [list $xX $xY $xFi $xM1 $xM0] \
     [list $ln $ln $ln $ln $ln] {1.725 2.50 3.75 4.415 - 5.415}]
 dfr::strip pfet_01v8 $p_low $p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}
@@ -145,12 +146,12 @@ set slave_n [dfr::strip nfet_01v8_lvt $u_n_low $u_n_high [list $xG2 $xG1 $xX $xY
     [list $ln $ln $ln $ln] {0.175 - 1.19 2.50 3.23}]
 set nand_up [dfr::strip pfet_01v8 $u_p_low $u_p_high [list $xG2 $xG1] [list $lp $lp] {0.175 0.675 1.19}]
 dfr::strip pfet_01v8 $u_p_low $u_p_high [list $xX $xY] [list $lp $lp] {1.725 2.50 3.23}
-set out_n [dfr::strip nfet_01v8_lvt $u_n_low $u_n_high [list $xS0 $xQ] [list $ln $ln] {4.705 5.205 5.635}]
+set out_n [dfr::strip nfet_01v8_lvt $u_n_low $u_n_high [list $xS0 $xQ] [list $ln $ln] {4.675 5.155 5.635}]
 # The S0 strip sits 0.1 um higher than the others, so that its endcaps
 # clear the RESET_B jog below them
 set o_p_low  [kisma::snap [expr {$u_p_low + 0.10}]]
 set o_p_high [kisma::snap [expr {$u_p_high + 0.10}]]
-set out_p [dfr::strip pfet_01v8 $o_p_low $o_p_high [list $xS0 $xQ] [list $lp $ln] {4.705 5.205 5.635}]
+set out_p [dfr::strip pfet_01v8 $o_p_low $o_p_high [list $xS0 $xQ] [list $lp $lp] {4.675 5.155 5.635}]
 
 lassign $slave_n gnd_s
 lassign $nand_up - pwr_s
@@ -202,8 +203,8 @@ set lower_n [list $n_low $n_high $ln]
 set lower_p [list $p_low $p_high $lp]
 set upper_p [list $u_p_low $u_p_high $lp]
 set upper_n [list $u_n_low $u_n_high $ln]
-dfr::line $xA [list $lower_n [list $p_low $p_high $ln]]
-dfr::line $xB [list $lower_n [list $p_low $p_high $ln]]
+dfr::line $xA [list $lower_n [list $p_low $p_high $lc]]
+dfr::line $xB [list $lower_n [list $p_low $p_high $lc]]
 dfr::line $xX [list $lower_n $lower_p $upper_p $upper_n]
 dfr::line $xY [list $lower_n $lower_p $upper_p $upper_n]
 dfr::line $xFi [list $lower_n $lower_p] [dfr::up 1.60]
@@ -211,12 +212,14 @@ dfr::line $xM0 [list $lower_n $lower_p]
 dfr::line $xG2 [list $upper_p $upper_n]
 dfr::line $xG1 [list $upper_p $upper_n]
 dfr::line $xS0 [list [list $o_p_low $o_p_high $lp] $upper_n]
-dfr::line $xQ [list [list $o_p_low $o_p_high $ln] $upper_n]
+dfr::line $xQ [list [list $o_p_low $o_p_high $lp] $upper_n]
 
 # RESET_B leaves the lower pFET and jogs left in the rail's gap, clear of
-# the Fi line, so that it climbs past the S0 strip
+# the Fi line, so that it climbs past the S0 strip. The jog runs poly.4
+# above the pFET strip, beside the M1 endcap rather than on top of it,
+# because its corner must clear the S0 endcap above by poly.2.
 dfr::line $xM1 [list $lower_n $lower_p]
-set jog_low  [kisma::snap [expr {$p_high + $kisma::rule(poly.8)}]]
+set jog_low  [kisma::snap [expr {$p_high + $kisma::rule(poly.4)}]]
 set jog_high [kisma::snap [expr {$jog_low + 0.15}]]
 kisma::poly [kisma::snap [expr {$xRB - 0.075}]] $jog_low [kisma::snap [expr {$xM1 + 0.05}]] $jog_high
 kisma::spine $xRB 0.15 $jog_low [dfr::up 0.93]
@@ -244,9 +247,9 @@ dfr::pc 2.925 $row_l $xY
 dfr::run $row_l 1.29 2.925
 
 # CLK
-dfr::pc 0.655 0.945 $xA
-dfr::li 0.57 0.78 0.74 1.215
-kisma::pin CLK locali 0.57 0.78 0.74 1.215 input signal
+dfr::pc 0.64 0.945 $xA
+dfr::li 0.555 0.78 0.725 1.215
+kisma::pin CLK locali 0.555 0.78 0.725 1.215 input signal
 
 # D: the gates' nFET and pFET sides meet on the bottom run
 dfr::li 1.725 0.28 1.895 0.70
@@ -311,9 +314,9 @@ dfr::uli 5.19 1.385 5.36 1.825
 dfr::urun 1.74 2.585 5.275
 
 # s2: S0's drains and G1's gate
-dfr::uli 4.705 0.28 4.875 2.435
+dfr::uli 4.675 0.28 4.845 2.435
 dfr::upc 0.93 1.425 $xG1
-dfr::urun 1.345 0.93 4.79
+dfr::urun 1.345 0.93 4.76
 
 # Q
 dfr::uli 5.635 0.28 5.805 2.435

@@ -29,13 +29,13 @@ module kisma__dfrlc_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table; timing checks are the middle entries of its constraint tables, setup, hold, recovery and removal the larger of rise and fall.
     specify
-        (posedge CLK => (Q +: D)) = (3398.220, 5170.960);
-        (negedge RESET_B => (Q +: RESET_B)) = (6353.620, 6353.620);
-        $setuphold(posedge CLK, D, 2117.240, 453.695);
-        $recrem(posedge RESET_B, posedge CLK, 1209.850, 226.848);
-        $width(posedge CLK, 3405.930);
-        $width(negedge CLK, 3103.470);
-        $width(negedge RESET_B, 4162.090);
+        (posedge CLK => (Q +: D)) = (6886.000, 5252.530);
+        (negedge RESET_B => (Q +: RESET_B)) = (6380.530, 6380.530);
+        $setuphold(posedge CLK, D, 1608.710, 750.734);
+        $recrem(posedge RESET_B, posedge CLK, 857.981, 321.743);
+        $width(posedge CLK, 2979.950);
+        $width(negedge CLK, 3516.190);
+        $width(negedge RESET_B, 4159.680);
     endspecify
 endmodule
 `endcelldefine

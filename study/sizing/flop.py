@@ -13,6 +13,7 @@ import argparse
 import concurrent.futures
 import csv
 import dataclasses
+import math
 import pathlib
 import re
 import subprocess
@@ -24,9 +25,11 @@ import numpy as np
 
 # keep the study folder free of bytecode
 sys.dont_write_bytecode = True
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
 import dc_sizing
 import gates
 import mec
+import mismatch
 import schmitt
 import spice
 from spice import StudyError
@@ -85,13 +88,21 @@ GROUPS = {
     "output": (("XPQ",),                                            "output pFET"),
 }
 
-# first clock inverter, (W, L) in um of XNC0 and XPC0
+# clock inverters, (W, L) in um of XNC0, XPC0, XNC1 and XPC1
 CLOCKS = {
-    "min":  ((0.42, 0.15), (0.42, 0.15)),
-    "wide": ((0.42, 0.15), (0.84, 0.15)),
-    "long": ((0.42, 0.15), (0.42, 0.22)),
+    # key   XNC0          XPC0          XNC1          XPC1
+    "min":  ((0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 0.15)),
+    "wide": ((0.42, 0.15), (0.84, 0.15), (0.42, 0.15), (0.42, 0.15)),
+    "long": ((0.42, 0.15), (0.42, 0.22), (0.42, 0.15), (0.42, 0.15)),
+    "p17":  ((0.42, 0.15), (0.42, 0.17), (0.42, 0.15), (0.42, 0.17)),
+    "p18":  ((0.42, 0.15), (0.42, 0.18), (0.42, 0.15), (0.42, 0.18)),
+    "p20":  ((0.42, 0.15), (0.42, 0.20), (0.42, 0.15), (0.42, 0.20)),
 }
-CLOCK_DEVICES = ("XNC0", "XPC0")
+CLOCK_DEVICES = ("XNC0", "XPC0", "XNC1", "XPC1")
+
+# mismatch screen of the candidates that meet every nominal requirement
+MISMATCH_POINT = "fs_025C_0v40"
+MISMATCH_SAMPLES = 100
 
 
 def label_of(lib, temp, vdd):
@@ -247,6 +258,12 @@ def candidates():
     found += [Candidate(LONG, SHORT, LONG), Candidate(LONG, LONG, SHORT),
               Candidate(LONG, LONG, LONG, output=LONG),
               Candidate(LONG, LONG, LONG, clock="wide"), Candidate(LONG, LONG, LONG, clock="long")]
+    latch = 0.20
+    for clock in ("min", "p17", "p18", "p20"):
+        for output in (SHORT, latch):
+            candidate = Candidate(latch, latch, latch, output=output, clock=clock)
+            if candidate not in found:
+                found.append(candidate)
     return found
 
 
@@ -764,8 +781,31 @@ def shown(value, digits=3):
     return "invalid" if value is None else f"{value:.{digits}f}"
 
 
+def mismatch_failures(screen):
+    """The mismatch screen's reason to reject a candidate, if any."""
+    if screen["failing"]:
+        return [f"{MISMATCH_POINT} mismatch: {screen['failing']} of {screen['samples']} "
+                f"samples leave Q, clkn or clkp more than {100 * mismatch.SHARE:.0f} % of VDD "
+                f"off its rail, worst {100 * screen['worst']:.1f} % ({screen['where']})"]
+    return []
+
+
 def failures(row, limit, labels, retention_labels):
-    """Every reason a candidate row fails; an empty list means it meets every requirement."""
+    """Every reason a candidate row fails; an empty list means it meets every requirement.
+
+    A row that meets the nominal requirements must carry its mismatch screen.
+    """
+    found = nominal_failures(row, limit, labels, retention_labels)
+    if found:
+        return found
+    if row.get("mismatch") is None:
+        raise StudyError(f"{row['name']} meets the nominal requirements and has no mismatch "
+                         "screen")
+    return mismatch_failures(row["mismatch"])
+
+
+def nominal_failures(row, limit, labels, retention_labels):
+    """Every reason a candidate row fails at the nominal corners."""
     found = []
     for label in labels:
         for part in ("mec", "capture"):
@@ -913,8 +953,9 @@ class Study:
         self.lock = threading.Lock()
         config = pathlib.Path(args.config).resolve()
         included = spice.load_toml(config).get("include")
-        inputs = [self.schematic.path, config] + [HERE / f"{name}.py" for name in
-                                                  ("flop", "spice", "mec", "schmitt")]
+        inputs = [self.schematic.path, config, ROOT / "benches" / "mismatch.py",
+                  ROOT / "cells" / mismatch.LOAD / f"{mismatch.LOAD}.spice"]
+        inputs += [HERE / f"{name}.py" for name in ("flop", "spice", "mec", "schmitt")]
         if included:
             inputs.append(ROOT / included if not pathlib.Path(included).is_absolute()
                           else pathlib.Path(included))
@@ -1011,7 +1052,35 @@ class Study:
                 else:
                     row["retention"][label] = value
         for row in self.rows:
+            row["failures"] = nominal_failures(row, self.limit, self.labels, RETENTION_POINTS)
+        self.screen()
+        for row in self.rows:
             row["failures"] = failures(row, self.limit, self.labels, RETENTION_POINTS)
+
+    def screen(self):
+        """Mismatch counts of every candidate that meets the nominal requirements."""
+        where = mismatch.corner(MISMATCH_POINT, self.args.config)
+        load = ROOT / "cells" / mismatch.LOAD / f"{mismatch.LOAD}.spice"
+        stamp, sessions = time.time(), 0
+        for row, variant in zip(self.rows, self.variants):
+            row["mismatch"] = None
+            if row["failures"]:
+                continue
+            folder = self.work / f"mismatch_{variant.key}"
+            folder.mkdir(parents=True, exist_ok=True)
+            netlist = folder / f"{variant.cell}.spice"
+            netlist.write_text(variant.text)
+            results, gap = mismatch.bench(variant.cell, [netlist, load], where,
+                                          MISMATCH_SAMPLES, mismatch.CHUNK, 1, folder,
+                                          self.jobs, kind=self.schematic.name)
+            worst = max(results, key=lambda r: r["worst"])
+            row["mismatch"] = {"samples": MISMATCH_SAMPLES, "gap": gap,
+                               "failing": sum(r["fails"] for r in results),
+                               "worst": worst["worst"], "where": worst["where"]}
+            sessions += math.ceil(MISMATCH_SAMPLES / mismatch.CHUNK)
+            print(f"  mismatch  {MISMATCH_POINT} {row['name']}: "
+                  f"{row['mismatch']['failing']} of {MISMATCH_SAMPLES} fail", flush=True)
+        self.elapsed["mismatch screen"] = (sessions, time.time() - stamp)
 
     # ---- chosen sizing
 
@@ -1186,6 +1255,7 @@ def write_csv(path, study):
                         + [f"{label}_energy_fj" for label in s.labels]
                         + [f"{label}_retention" for label in RETENTION_POINTS]
                         + [f"{label}_clk_charge_ff" for label in CHARGE_POINTS]
+                        + ["mismatch_failing", "mismatch_worst_frac"]
                         + ["failures", "meets", "chosen", "committed"])
         for row in s.rows:
             c = row["candidate"]
@@ -1198,6 +1268,8 @@ def write_csv(path, study):
                 + [verdict(not retention_failures(row["retention"][label]))
                    for label in RETENTION_POINTS]
                 + [f"{max(row['charge'][label]):.4f}" for label in CHARGE_POINTS]
+                + (["", ""] if row["mismatch"] is None else
+                   [row["mismatch"]["failing"], f"{row['mismatch']['worst']:.4f}"])
                 + [len(row["failures"]), int(not row["failures"]), int(row is s.chosen),
                    int(row["committed"])])
 
@@ -1205,7 +1277,7 @@ def write_csv(path, study):
 def device_table(schematic, candidate):
     sizes = sized(schematic, candidate)
     groups = {device: text for key, (devices, text) in GROUPS.items() for device in devices}
-    groups.update({device: "CLK inverter" for device in CLOCK_DEVICES})
+    groups.update({device: "clock inverters" for device in CLOCK_DEVICES})
     lines = ["| Device | Drain | Gate | Source | Body | Model | Group | W (um) | L (um) |",
              "|--------|-------|------|--------|------|-------|-------|-------:|-------:|"]
     for device, (_, drain, gate, source, body, model, _, _) in schematic.devices.items():
@@ -1247,7 +1319,7 @@ def write_report(path, study):
         "on. The slave takes m2 onto s1 while CLK is high and holds through an inverter (s2) "
         "and a feedback path with RESET_B back to s1. Q is driven from s1. Every nFET is at "
         "0.42/0.15 um in every candidate, and the candidates differ in the length of the "
-        "pFETs in four groups and in the first CLK inverter.",
+        "pFETs in four groups and in the clock inverters.",
         "",
         f"The chosen sizing is {c['name']}, with a gate area of {c['area']:.4f} um2 and a CLK "
         f"charge of {max(c['charge'][ff]):.3f} fF at {ff} (worse edge). {len(s.passing)} of "
@@ -1286,6 +1358,11 @@ def write_report(path, study):
         f"is at least {limits_text(s.limit)} (the "
         f"`loop.{short}_master_mec_frac` and `loop.{short}_slave_mec_frac` rows), for D at "
         "either level (section 4).",
+        f"- At {MISMATCH_POINT} under the kit's mismatch models, in each of "
+        f"{MISMATCH_SAMPLES} samples, it clears at both clock levels and holds each state "
+        f"with D at the other level, with Q, clkn and clkp within "
+        f"{100 * mismatch.SHARE:.0f} % of VDD of their rails (section 7). Only the "
+        "candidates that meet the requirements above are screened.",
         "",
         f"Among the candidates that meet them, the one with the lowest CLK charge at {ff} "
         f"(the worse of the rising and the falling edge) is chosen. Charges within "
@@ -1309,13 +1386,15 @@ def write_report(path, study):
         f"({', '.join(GROUPS['gate'][0])}) take {SHORT:.2f} um, {LONG:.2f} um or the loop "
         f"length. At a loop length of {LONG:.2f} um the clear and gate pFETs are also split, "
         f"and the output pFET (XPQ) is tried at {LONG:.2f} um. The first CLK inverter is "
-        "tried in the sizes below, at the drawn latch lengths.",
+        f"tried wider and longer at that length. With every latch pFET at 0.20 um, the pFETs "
+        f"of both clock inverters take each length below, with the output pFET at "
+        f"{SHORT:.2f} um and at 0.20 um.",
         "",
-        "| CLK inverter | XNC0 W/L (um) | XPC0 W/L (um) |",
-        "|--------------|---------------|---------------|",
+        "| Clock inverters | XNC0 W/L (um) | XPC0 W/L (um) | XNC1 W/L (um) | XPC1 W/L (um) |",
+        "|-----------------|---------------|---------------|---------------|---------------|",
     ]
-    lines += [f"| {key} | {n[0]:.2f}/{n[1]:.2f} | {p[0]:.2f}/{p[1]:.2f} |"
-              for key, (n, p) in CLOCKS.items()]
+    lines += ["| " + key + " | " + " | ".join(f"{w:.2f}/{l:.2f}" for w, l in sizes) + " |"
+              for key, sizes in CLOCKS.items()]
     lines += [
         "",
         f"Every other W is {MIN_WIDTH} um. The candidates are listed below by CLK inverter "
@@ -1439,6 +1518,29 @@ def write_report(path, study):
     lines += ["", ("The candidates that fail retention are " + ", ".join(failed) + "."
                    if failed else "Every candidate holds both levels.")]
 
+    # ---- mismatch
+    screened = [row for row in ordered(s.rows) if row["mismatch"] is not None]
+    lines += [
+        "",
+        "## 7. Mismatch",
+        "",
+        f"`benches/mismatch.py` runs {MISMATCH_SAMPLES} copies of the candidate at "
+        f"{MISMATCH_POINT} on the kit's `{MISMATCH_POINT[:2]}_mm` section, "
+        f"{mismatch.CHUNK} copies to a session with seeds 1 to "
+        f"{math.ceil(MISMATCH_SAMPLES / mismatch.CHUNK)}, each copy with one "
+        f"{mismatch.LOAD} on Q. It clears the flop at both clock levels and holds each "
+        f"state with D at the other level for {1e3 * mismatch.HOLD[MISMATCH_POINT]:g} ms, "
+        "and reads Q, clkn and clkp at the end of each hold. The table gives every screened "
+        "candidate, with the level furthest from its rail.",
+        "",
+        "| Candidate | Failing samples | Worst (% of VDD) | Where |",
+        "|-----------|----------------:|-----------------:|-------|",
+    ]
+    for row in screened:
+        m = row["mismatch"]
+        lines.append(f"| {row['name']} | {m['failing']} | {100 * m['worst']:.1f} | "
+                     f"{m['where']} |")
+
     # ---- clock charge
     limit_text = (f" The `clock_cap.{short}_ff` row of the specification allows at most "
                   f"{s.clock_max:g} fF, and the chosen sizing "
@@ -1446,7 +1548,7 @@ def write_report(path, study):
                   f"{ff}." if s.clock_max is not None else "")
     lines += [
         "",
-        "## 7. CLK charge",
+        "## 8. CLK charge",
         "",
         "A copy of each candidate has its own CLK source, which rises from 0 to VDD over half "
         "a half period, stays for half a half period and falls the same way. The charge this "
@@ -1478,7 +1580,7 @@ def write_report(path, study):
     # ---- energy
     lines += [
         "",
-        "## 8. Energy per cycle",
+        "## 9. Energy per cycle",
         "",
         "A copy of each candidate has its own supply on VPWR and VPB, and is clocked with a "
         "period of two half periods while D toggles once per cycle, so Q rises in one "
@@ -1523,7 +1625,7 @@ def write_report(path, study):
     # ---- stretch
     lines += [
         "",
-        "## 9. Stretch points",
+        "## 10. Stretch points",
         "",
         f"The stretch rows of the loop figures put {s.points[0][1]} at "
         + ", ".join(f"{p[3]:.2f} V" for p in s.stretch if p[3] != vdd)
@@ -1561,7 +1663,7 @@ def write_report(path, study):
     g = s.step_gap
     lines += [
         "",
-        "## 10. Method and run time",
+        "## 11. Method and run time",
         "",
         "Each candidate is a copy of the schematic with w= and l= rewritten on the lines of "
         "the devices it sets, under a subcircuit name of its own, and the rewritten copy is "
