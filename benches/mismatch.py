@@ -29,7 +29,7 @@ EDGE_SEGMENTS = 20
 STEP_LIMIT = 400
 
 # Hold per state, long against the settling of a node that leakage alone
-# drives (about 20 us at fs_025C_0v40 for 2 fF and 40 pA), and edge time
+# drives (about 20 us at fs_025C_0v40 for 2 fF and 40 pA)
 HOLD = {
     "tt_025C_0v40": 200e-6,
     "ss_n40C_0v40": 40e-3,
@@ -37,6 +37,7 @@ HOLD = {
     "sf_025C_0v40": 2e-3,
     "fs_025C_0v40": 2e-3,
 }
+# edge time, as a share of the hold
 EDGE_FRACTION = 1 / 100
 
 # Schmitt ramp per direction, in holds; slow enough that the input moves

@@ -143,6 +143,25 @@ def test_rising_curve_gives_no_margin():
     assert list(faults) == ["master"] and faults["master"].startswith("with D = 0")
 
 
+# ------------------------------------------------------------ output rail
+@pytest.mark.parametrize("share, met", [(0.0099, True), (0.0101, False)])
+def test_q_just_inside_and_past_the_output_rail(share, met):
+    candidate = row("one")
+    candidate["capture"]["fs_025C_0v40"]["levels"][1] -= share * VDD
+    found = flop.failures(candidate, LIMIT, LABELS, RETENTION)
+    assert (not found) is met
+    if not met:
+        assert found == [f"fs_025C_0v40: capture 1 at 3 H: Q {1e3 * share * VDD:.1f} mV off "
+                         "its rail"]
+
+
+def test_a_q_that_fails_its_function_is_not_also_off_its_rail():
+    candidate = row("one")
+    candidate["capture"]["fs_025C_0v40"]["levels"][1] -= 0.2 * VDD
+    found = flop.failures(candidate, LIMIT, LABELS, RETENTION)
+    assert len(found) == 1 and "capture 1 at 3 H: Q 320 mV" in found[0]
+
+
 # ------------------------------------------------------------ mismatch screen
 @pytest.mark.parametrize("failing, met", [(0, True), (1, False)])
 def test_one_failing_mismatch_sample_rejects(failing, met):

@@ -251,6 +251,18 @@ def test_flop_holds_every_state_under_mismatch_at_fs(tmp_path):
     assert not failing, f"{len(failing)} samples leave Q, clkn or clkp off its rail"
 
 
+# Session 53 holds sample 526 of the 1000-sample run at fs, which loses a
+# captured 1 on the rising CLK edge
+@pytest.mark.miss("benches:mismatch_dfrlc_1_race")
+def test_flop_keeps_a_captured_one_in_session_53(tmp_path):
+    files = mismatch.netlists(FLOP, extracted(FLOP), extracted(mismatch.LOAD))
+    where = mismatch.corner("fs_025C_0v40")
+    results, _ = mismatch.bench(FLOP, files, where, mismatch.CHUNK, mismatch.CHUNK, 53,
+                                tmp_path, 1)
+    failing = [r for r in results if r["fails"]]
+    assert not failing, "; ".join(f"copy {r['copy']}: {r['where']}" for r in failing)
+
+
 @pytest.mark.miss("benches:mismatch_stinv_1")
 def test_schmitt_switches_both_ways_under_mismatch_at_fs(tmp_path):
     failing = [r for r in counts(tmp_path, SCHMITT) if r["fails"]]

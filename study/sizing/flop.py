@@ -48,6 +48,7 @@ SHORT, LONG = 0.15, 0.22
 LENGTHS = (0.15, 0.18, 0.20, 0.22, 0.25)
 
 SETTLE = 0.10
+RAIL = 0.01
 RETENTION = 10e-3
 RETENTION_POINTS = ("ff_125C_0v40", "fs_025C_0v40")
 RETENTION_HALF_MIN = 20e-6
@@ -744,6 +745,18 @@ def capture_failures(result, checks=CAPTURE_CHECKS):
     return found
 
 
+def rail_failures(result, checks=CAPTURE_CHECKS):
+    """Capture checks where Q stands more than RAIL x VDD off its rail.
+
+    The output inverter must hold Q this close at every corner, a tighter
+    bound than the SETTLE that the flop's function needs.
+    """
+    levels, vdd = result["levels"], result["vdd"]
+    return [f"{what} at {at:g} H: Q {1e3 * abs(level - expected * vdd):.1f} mV off its rail"
+            for level, (at, expected, what) in zip(levels, checks)
+            if abs(level - expected * vdd) > RAIL * vdd]
+
+
 def retention_failures(result):
     vdd = result["vdd"]
     found = []
@@ -813,6 +826,8 @@ def nominal_failures(row, limit, labels, retention_labels):
                 raise StudyError(f"{row['name']} has no {part} result at {label}")
         found += [f"{label}: {text}" for text in loop_failures(row["mec"][label], limit)]
         found += [f"{label}: {text}" for text in capture_failures(row["capture"][label])]
+        if not capture_failures(row["capture"][label]):
+            found += [f"{label}: {text}" for text in rail_failures(row["capture"][label])]
     for label in retention_labels:
         if label not in row["retention"]:
             raise StudyError(f"{row['name']} has no retention result at {label}")
@@ -1350,7 +1365,8 @@ def write_report(path, study):
         "",
         f"- At each of the {len(s.labels)} corners it captures a 1 and a 0 and clears with CLK "
         f"low and with CLK high, with Q within {100 * SETTLE:.0f} % of VDD of its rail at "
-        "every check (section 5).",
+        f"every check (section 5). Q must also stand within {100 * RAIL:.0f} % of VDD of "
+        "its rail at every check, the output inverter's own rule.",
         f"- At {' and '.join(RETENTION_POINTS)} it holds a stored 0 and a stored 1 for "
         f"{1e3 * RETENTION:.0f} ms with the clock parked low and parked high, D at the "
         f"opposite level, and Q within {100 * SETTLE:.0f} % of VDD of its rail (section 6).",
