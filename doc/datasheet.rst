@@ -1195,7 +1195,7 @@ time plus both ramps to either side of the CLK edge (for a pulse, from
 one ramp to one ramp plus that reach). The probe at the far end must pass
 and gives the reference delay, and the probe at the near end must fail.
 The bracket is then halved until it is within 1 % of the settle time, in a
-count of steps set from its width, at most 10 at tt and ff and 9 at ss.
+count of steps set from its width, at most 9 at each corner.
 The passing end is written, and the cell states the resolution and the
 count in a comment. A search whose far end fails, whose near end passes,
 or whose bracket is still wider than the resolution after its count
@@ -1214,7 +1214,7 @@ elsewhere stops the run.
 
 The table gives the flop at the middle of each table (the FO4 slew and
 load, and the middle slew of each constraint table) from the Liberty of
-``make lib`` at commit b3081f8.
+``make lib`` at commit 676abef.
 
 .. list-table::
    :header-rows: 1
@@ -1224,32 +1224,32 @@ load, and the middle slew of each constraint table) from the Liberty of
      - tt_025C_0v40 (ns)
      - ss_n40C_0v40 (us)
    * - CLK to Q, rise / fall
-     - 3398 / 5171
-     - 879.5 / 1270
+     - 6886 / 5253
+     - 1655 / 1275
    * - Q transition, rise / fall
-     - 1256 / 1601
-     - 271.6 / 366.8
+     - 4626 / 1609
+     - 987.2 / 368.7
    * - RESET_B to Q, fall
-     - 6354
-     - 1511
+     - 6381
+     - 1518
    * - Setup, D rise / fall
-     - 2117 / 1664
-     - 604.9 / 380.2
+     - 1609 / 1609
+     - 500.6 / 357.6
    * - Hold, D rise / fall
-     - 453.7 / 302.5
-     - 121.0 / 34.56
+     - 750.7 / 0
+     - 166.9 / 0
    * - Recovery of RESET_B
-     - 1210
-     - 380.2
+     - 858.0
+     - 262.2
    * - Removal of RESET_B
-     - 226.8
-     - 51.85
+     - 321.7
+     - 95.35
    * - Minimum pulse, CLK high / low
-     - 3406 / 3103
-     - 861.7 / 827.2
+     - 2980 / 3516
+     - 796.8 / 939.8
    * - Minimum pulse, RESET_B low
-     - 4162
-     - 1017
+     - 4160
+     - 1011
 
 The other figures at the same points are given in the next table.
 
@@ -1261,26 +1261,31 @@ The other figures at the same points are given in the next table.
      - tt_025C_0v40
      - ss_n40C_0v40
    * - Capacitance of CLK, D, RESET_B (fF)
-     - 1.31, 4.10, 3.30
-     - 1.26, 4.22, 3.40
+     - 1.33, 4.08, 3.30
+     - 1.29, 4.21, 3.41
    * - Q internal energy, rise plus fall (fJ)
      - 3.12
      - 3.12
    * - CLK's own energy on quiet edges, rise plus fall (fJ)
      - 1.33
-     - 1.31
+     - 1.32
    * - Mean leakage (pW)
-     - 2.14
-     - 0.000357
+     - 0.630
+     - 0.000298
    * - ``max_capacitance`` of Q (fF)
-     - 48.1
-     - 35.1
+     - 13.0
+     - 10.4
 
 D takes 4.1 fF because, with CLK low, its edge drives m1 through the open
 input gate and flips the master. The Liberty gives no internal energy for
-D or RESET_B edges that leave Q as it is. The setup is about two thirds
-of CLK to Q, and the hold is positive, since the master's input gate
-closes only after the two clock inverters have switched.
+D or RESET_B edges that leave Q as it is. The setup is about a third of
+CLK to Q falling, and the hold of a rising D is positive, since the
+master's input gate closes only after the two clock inverters have
+switched. Q rises through the 0.20 um output pFET, so its rising edge is
+the slower one and its ``max_capacitance``, the load at which that edge
+reaches the slew index, is 13.0 fF at tt. That is under eight times the
+largest input capacitance of the library, the grid rule of the KISMA
+Architecture, section 3.3, and stands in ``signoff/pending``.
 
 ``signoff`` ``arcs`` re-simulates the delay and slew tables, every
 constraint kind at one grid point (the cell must store at the table's
@@ -1290,9 +1295,9 @@ energy and the leakage at all three corners. A second simulation,
 It reads one setup or hold entry from the Liberty and runs the flop with
 D moved 10 % inside and 10 % outside it, where Q must and must not meet
 the criterion. ``tests/test_flop_constraint.py`` runs it on the built tt
-Liberty at setup rise (501 ns, 501 ns), where the value is 2117 ns, and at
-hold rise (4010 ns, 501 ns), where it is 2365 ns, about 30 times the
-bisection's resolution of 80 ns. The same test fails copies of the
+Liberty at setup rise (501 ns, 501 ns), where the value is 1609 ns, and at
+hold rise (4010 ns, 501 ns), where it is 2753 ns, about 23 times the
+bisection's resolution of 121 ns. The same test fails copies of the
 Liberty with that setup entry negated, doubled and halved. Hold entries
 within a few resolutions of zero cannot be confirmed this way, because
 their 10 % steps are smaller than the resolution.
@@ -1330,11 +1335,9 @@ the KISMA Architecture, section 6.1, estimates for characterisation.
 The flop's delays at sf_025C_0v40 and fs_025C_0v40, which have no
 Liberty, set its ``step_ns`` (section 2.1). Its calibration at those
 corners (``tclsh char/char.tcl --build DIR calibrate CORNER``, then ``flop
-CORNER kisma__dfrlc_1 calibrate``, at commit adedb7c, into the FO4 load)
-gives CLK to Q of 12.7 us rising and 10.8 us falling at sf, and RESET_B to
-Q of 24.7 us. At fs it prints 11.0 us, 28.8 us and 21.2 us before it stops,
-because Q's low level there is 26 mV, 6.6 % of VDD, outside the 1 % settle
-rule of the characteriser though within the 10 % of ``logic``.
+CORNER kisma__dfrlc_1 calibrate``, at commit 676abef, into the FO4 load)
+gives CLK to Q of 39.5 us rising and 15.3 us falling at sf, and RESET_B to
+Q of 24.8 us. At fs it gives 18.9 us, 21.9 us and 16.1 us.
 
 7 Test Block
 ============
