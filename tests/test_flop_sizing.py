@@ -179,6 +179,36 @@ def test_lower_charge_that_fails_mismatch_is_not_chosen(order):
     assert pick([low, high] if order == 0 else [high, low]) == "high"
 
 
+def fewest(rows):
+    return flop.fewest_mismatch_failures(rows, LIMIT, LABELS, RETENTION, FF, TT)["name"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_without_a_passing_row_the_fewest_mismatch_failures_are_taken(order):
+    # the row with more failures has the lower charge, so only the count can pick
+    two = row("two", charge=0.95, failing=2)
+    nine = row("nine", charge=0.80, failing=9)
+    rows = [two, nine] if order == 0 else [nine, two]
+    with pytest.raises(StudyError, match="none of the 2 candidates meets every requirement"):
+        pick(rows)
+    assert fewest(rows) == "two"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_equal_mismatch_failures_go_by_clock_charge(order):
+    low = row("low", charge=0.80, failing=2)
+    high = row("high", charge=0.95, failing=2)
+    assert fewest([low, high] if order == 0 else [high, low]) == "low"
+
+
+def test_a_row_that_fails_nominally_is_never_the_fewest():
+    broken = row("broken", failing=0, low={("tt_025C_0v40", "slave"): 0.0})
+    broken["mismatch"] = None
+    assert fewest([broken, row("two", failing=2)]) == "two"
+    with pytest.raises(StudyError, match="none of the 1 candidates meets the nominal"):
+        fewest([broken])
+
+
 def test_a_row_without_its_screen_is_an_error():
     candidate = row("one")
     candidate["mismatch"] = None

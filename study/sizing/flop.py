@@ -860,6 +860,27 @@ def choose(rows, limit, labels, retention_labels, charge_label, energy_label):
                                        row["name"]))
 
 
+def fewest_mismatch_failures(rows, limit, labels, retention_labels, charge_label, energy_label):
+    """Among rows that meet the nominal requirements, the fewest failing mismatch samples.
+
+    This stands in for choose when no row meets every requirement, so that
+    the report can give the best sizing found; ties go by choose's rule.
+    """
+    nominal = [row for row in rows
+               if not nominal_failures(row, limit, labels, retention_labels)]
+    if not nominal:
+        raise StudyError(f"none of the {len(rows)} candidates meets the nominal requirements")
+    for row in nominal:
+        if row.get("mismatch") is None:
+            raise StudyError(f"{row['name']} meets the nominal requirements and has no "
+                             "mismatch screen")
+    fewest = min(row["mismatch"]["failing"] for row in nominal)
+    best = [dict(row, mismatch=dict(row["mismatch"], failing=0)) for row in nominal
+            if row["mismatch"]["failing"] == fewest]
+    picked = choose(best, limit, labels, retention_labels, charge_label, energy_label)
+    return next(row for row in nominal if row["name"] == picked["name"])
+
+
 # ---- limits ----------------------------------------------------------------
 
 def loop_rows(short, path):
@@ -1201,8 +1222,9 @@ class Study:
                 print(f"rejected {row['name']}:")
                 for reason in row["failures"]:
                     print(f"    {reason}")
-        self.chosen = choose(self.rows, self.limit, self.labels, RETENTION_POINTS,
-                             CHARGE_POINTS[1], CHARGE_POINTS[0])
+        rule = choose if passing else fewest_mismatch_failures
+        self.chosen = rule(self.rows, self.limit, self.labels, RETENTION_POINTS,
+                           CHARGE_POINTS[1], CHARGE_POINTS[0])
         self.passing = passing
         print(f"chosen {self.chosen['name']}, {len(passing)} of {len(self.rows)} candidates "
               "meet every requirement")
@@ -1213,6 +1235,10 @@ class Study:
         write_csv(out / f"{self.short}_sizing.csv", self)
         write_report(out / f"{self.short}_sizing.md", self)
         self.summary()
+        if not passing:
+            raise StudyError(f"none of the {len(self.rows)} candidates meets every requirement; "
+                             f"the report gives {self.chosen['name']}, which has the fewest "
+                             "failing mismatch samples")
 
     def summary(self):
         c = self.chosen
@@ -1336,12 +1362,26 @@ def write_report(path, study):
         "0.42/0.15 um in every candidate, and the candidates differ in the length of the "
         "pFETs in four groups and in the clock inverters.",
         "",
-        f"The chosen sizing is {c['name']}, with a gate area of {c['area']:.4f} um2 and a CLK "
-        f"charge of {max(c['charge'][ff]):.3f} fF at {ff} (worse edge). {len(s.passing)} of "
-        f"the {len(s.rows)} candidates meet every requirement of section 2, and this one is "
-        "first under the choice rule.",
-        "",
     ]
+    if s.passing:
+        lines += [
+            f"The chosen sizing is {c['name']}, with a gate area of {c['area']:.4f} um2 and a "
+            f"CLK charge of {max(c['charge'][ff]):.3f} fF at {ff} (worse edge). "
+            f"{len(s.passing)} of the {len(s.rows)} candidates meet every requirement of "
+            "section 2, and this one is first under the choice rule.",
+            "",
+        ]
+    else:
+        screened = sum(row["mismatch"] is not None for row in s.rows)
+        lines += [
+            f"None of the {len(s.rows)} candidates meets every requirement of section 2. Of "
+            f"the {screened} that meet the nominal ones, {c['name']} has the fewest failing "
+            f"mismatch samples, {c['mismatch']['failing']} of {c['mismatch']['samples']} "
+            f"(section 7), and the figures below are of it. It has a gate area of "
+            f"{c['area']:.4f} um2 and a CLK charge of {max(c['charge'][ff]):.3f} fF at {ff} "
+            "(worse edge).",
+            "",
+        ]
     if drawn_row is c:
         lines.append(f"The netlist as drawn (`{cell.path.relative_to(ROOT)}`) is this "
                      "candidate.")
