@@ -4,9 +4,9 @@
 
 ## 1. Chosen sizing
 
-kisma__dfrlc_1 is a static master-slave flop with an active-low clear. CLK drives one inverter (clkn), and a second inverter makes clkp. The master takes D through a transmission gate onto m1 while CLK is low, and holds through a NAND of m1 and RESET_B (m2) and a feedback path from m2 back to m1 that is off while the gate is on. The slave takes m2 onto s1 while CLK is high and holds through an inverter (s2) and a feedback path with RESET_B back to s1. Q is driven from s1. Every nFET is at 0.42/0.15 um in every candidate, and the candidates differ in the length of the pFETs in four groups and in the first CLK inverter.
+kisma__dfrlc_1 is a static master-slave flop with an active-low clear. CLK drives one inverter (clkn), and a second inverter makes clkp. The master takes D through a transmission gate onto m1 while CLK is low, and holds through a NAND of m1 and RESET_B (m2) and a feedback path from m2 back to m1 that is off while the gate is on. The slave takes m2 onto s1 while CLK is high and holds through an inverter (s2) and a feedback path with RESET_B back to s1. Q is driven from s1. Every nFET is at 0.42/0.15 um in every candidate, and the candidates differ in the length of the pFETs in four groups and in the clock inverters.
 
-The chosen sizing is loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min, with a gate area of 1.8480 um2 and a CLK charge of 0.890 fF at ff_125C_0v40 (worse edge). 8 of the 18 candidates meet every requirement of section 2, and this one is first under the choice rule.
+None of the 25 candidates meets every requirement of section 2. Of the 4 that meet the nominal ones, loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 has the fewest failing mismatch samples, 2 of 100 (section 7), and the figures below are of it. It has a gate area of 1.8942 um2 and a CLK charge of 0.916 fF at ff_125C_0v40 (worse edge).
 
 The netlist as drawn (`cells/kisma__dfrlc_1/kisma__dfrlc_1.spice`) is this candidate.
 
@@ -14,10 +14,10 @@ The devices of the chosen sizing are listed below.
 
 | Device | Drain | Gate | Source | Body | Model | Group | W (um) | L (um) |
 |--------|-------|------|--------|------|-------|-------|-------:|-------:|
-| XNC0 | clkn | CLK | VGND | VNB | sky130_fd_pr__nfet_01v8_lvt | CLK inverter | 0.42 | 0.15 |
-| XPC0 | clkn | CLK | VPWR | VPB | sky130_fd_pr__pfet_01v8 | CLK inverter | 0.42 | 0.15 |
-| XNC1 | clkp | clkn | VGND | VNB | sky130_fd_pr__nfet_01v8_lvt | fixed | 0.42 | 0.15 |
-| XPC1 | clkp | clkn | VPWR | VPB | sky130_fd_pr__pfet_01v8 | fixed | 0.42 | 0.15 |
+| XNC0 | clkn | CLK | VGND | VNB | sky130_fd_pr__nfet_01v8_lvt | clock inverters | 0.42 | 0.15 |
+| XPC0 | clkn | CLK | VPWR | VPB | sky130_fd_pr__pfet_01v8 | clock inverters | 0.42 | 0.18 |
+| XNC1 | clkp | clkn | VGND | VNB | sky130_fd_pr__nfet_01v8_lvt | clock inverters | 0.42 | 0.15 |
+| XPC1 | clkp | clkn | VPWR | VPB | sky130_fd_pr__pfet_01v8 | clock inverters | 0.42 | 0.18 |
 | XNT0 | m1 | clkn | D | VNB | sky130_fd_pr__nfet_01v8_lvt | fixed | 0.42 | 0.15 |
 | XPT0 | m1 | clkp | D | VPB | sky130_fd_pr__pfet_01v8 | gate pFETs | 0.42 | 0.20 |
 | XNM0 | m2 | m1 | nm | VNB | sky130_fd_pr__nfet_01v8_lvt | fixed | 0.42 | 0.15 |
@@ -39,15 +39,16 @@ The devices of the chosen sizing are listed below.
 | XNG0 | s1 | clkn | sf | VNB | sky130_fd_pr__nfet_01v8_lvt | fixed | 0.42 | 0.15 |
 | XPG0 | s1 | clkp | sf | VPB | sky130_fd_pr__pfet_01v8 | loop pFETs | 0.42 | 0.20 |
 | XNQ | Q | s1 | VGND | VNB | sky130_fd_pr__nfet_01v8_lvt | fixed | 0.42 | 0.15 |
-| XPQ | Q | s1 | VPWR | VPB | sky130_fd_pr__pfet_01v8 | output pFET | 0.42 | 0.15 |
+| XPQ | Q | s1 | VPWR | VPB | sky130_fd_pr__pfet_01v8 | output pFET | 0.42 | 0.20 |
 
 ## 2. Requirements and choice rule
 
 A candidate meets the requirements if all of the following hold.
 
-- At each of the 5 corners it captures a 1 and a 0 and clears with CLK low and with CLK high, with Q within 10 % of VDD of its rail at every check (section 5).
+- At each of the 5 corners it captures a 1 and a 0 and clears with CLK low and with CLK high, with Q within 10 % of VDD of its rail at every check (section 5). Q must also stand within 1 % of VDD of its rail at every check, the output inverter's own rule.
 - At ff_125C_0v40 and fs_025C_0v40 it holds a stored 0 and a stored 1 for 10 ms with the clock parked low and parked high, D at the opposite level, and Q within 10 % of VDD of its rail (section 6).
 - At each corner the MEC of the master loop and of the slave loop, while each holds, is at least 0.15 VDD (the `loop.dfrlc_1_master_mec_frac` and `loop.dfrlc_1_slave_mec_frac` rows), for D at either level (section 4).
+- At fs_025C_0v40 under the kit's mismatch models, in each of 100 samples, it clears at both clock levels and holds each state with D at the other level, with Q, clkn and clkp within 10 % of VDD of their rails (section 7). Only the candidates that meet the requirements above are screened.
 
 Among the candidates that meet them, the one with the lowest CLK charge at ff_125C_0v40 (the worse of the rising and the falling edge) is chosen. Charges within 0.01 fF of the lowest count as equal, because the candidates with the same CLK inverter differ only by integration noise, and among those the smallest gate area (sum of W x L over every device) and then the lowest energy per cycle at tt_025C_0v40 decide.
 
@@ -55,13 +56,16 @@ The loop MEC here is a design check on forced storage nets of a copy of the sche
 
 ## 3. Candidates
 
-The loop pFETs (XPM0, XPF0, XPF1, XPS0, XPG0, XPG1) take each length of 0.15, 0.18, 0.20, 0.22, 0.25 um, and the clear pFETs (XPM1, XPG2) with the gate pFETs (XPT0, XPT1) take 0.15 um, 0.22 um or the loop length. At a loop length of 0.22 um the clear and gate pFETs are also split, and the output pFET (XPQ) is tried at 0.22 um. The first CLK inverter is tried in the sizes below, at the drawn latch lengths.
+The loop pFETs (XPM0, XPF0, XPF1, XPS0, XPG0, XPG1) take each length of 0.15, 0.18, 0.20, 0.22, 0.25 um, and the clear pFETs (XPM1, XPG2) with the gate pFETs (XPT0, XPT1) take 0.15 um, 0.22 um or the loop length. At a loop length of 0.22 um the clear and gate pFETs are also split, and the output pFET (XPQ) is tried at 0.22 um. The first CLK inverter is tried wider and longer at that length. With every latch pFET at 0.20 um, the pFETs of both clock inverters take each length below, with the output pFET at 0.15 um and at 0.20 um.
 
-| CLK inverter | XNC0 W/L (um) | XPC0 W/L (um) |
-|--------------|---------------|---------------|
-| min | 0.42/0.15 | 0.42/0.15 |
-| wide | 0.42/0.15 | 0.84/0.15 |
-| long | 0.42/0.15 | 0.42/0.22 |
+| Clock inverters | XNC0 W/L (um) | XPC0 W/L (um) | XNC1 W/L (um) | XPC1 W/L (um) |
+|-----------------|---------------|---------------|---------------|---------------|
+| min | 0.42/0.15 | 0.42/0.15 | 0.42/0.15 | 0.42/0.15 |
+| wide | 0.42/0.15 | 0.84/0.15 | 0.42/0.15 | 0.42/0.15 |
+| long | 0.42/0.15 | 0.42/0.22 | 0.42/0.15 | 0.42/0.15 |
+| p17 | 0.42/0.15 | 0.42/0.17 | 0.42/0.15 | 0.42/0.17 |
+| p18 | 0.42/0.15 | 0.42/0.18 | 0.42/0.15 | 0.42/0.18 |
+| p20 | 0.42/0.15 | 0.42/0.20 | 0.42/0.15 | 0.42/0.20 |
 
 Every other W is 0.42 um. The candidates are listed below by CLK inverter and gate area, with the first reason each one fails, if any.
 
@@ -69,22 +73,29 @@ Every other W is 0.42 um. The candidates are listed below by CLK inverter and ga
 |-----------|----------------:|---------------:|------------:|-------|---------:|---------------|
 | loop 0.15 reset 0.15 gate 0.15 out 0.15 clk min | 1.6380 | 0.891 | 1.318 | no | 9 | fs_025C_0v40: master loop MEC 0.000 VDD under 0.15 |
 | loop 0.18 reset 0.15 gate 0.15 out 0.15 clk min | 1.7136 | 0.889 | 1.255 | no | 9 | fs_025C_0v40: master loop MEC 0.000 VDD under 0.15 |
-| loop 0.15 reset 0.22 gate 0.22 out 0.15 clk min | 1.7556 | 0.891 | 1.284 | no | 2 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.384, so it is not an inverter transfer curve) |
-| loop 0.18 reset 0.18 gate 0.18 out 0.15 clk min | 1.7640 | 0.890 | 1.216 | no | 2 | fs_025C_0v40: master loop MEC 0.121 VDD under 0.15 |
+| loop 0.15 reset 0.22 gate 0.22 out 0.15 clk min | 1.7556 | 0.891 | 1.284 | no | 11 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.384, so it is not an inverter transfer curve) |
+| loop 0.18 reset 0.18 gate 0.18 out 0.15 clk min | 1.7640 | 0.890 | 1.216 | no | 9 | fs_025C_0v40: master loop MEC 0.121 VDD under 0.15 |
 | loop 0.20 reset 0.15 gate 0.15 out 0.15 clk min | 1.7640 | 0.889 | 1.261 | no | 9 | fs_025C_0v40: master loop MEC 0.000 VDD under 0.15 |
 | loop 0.22 reset 0.15 gate 0.15 out 0.15 clk min | 1.8144 | 0.890 | 1.272 | no | 9 | fs_025C_0v40: master loop MEC 0.000 VDD under 0.15 |
-| loop 0.18 reset 0.22 gate 0.22 out 0.15 clk min | 1.8312 | 0.889 | 1.228 | no | 2 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.336, so it is not an inverter transfer curve) |
-| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min (chosen, drawn) | 1.8480 | 0.890 | 1.228 | yes | 0 |  |
+| loop 0.18 reset 0.22 gate 0.22 out 0.15 clk min | 1.8312 | 0.889 | 1.228 | no | 9 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.336, so it is not an inverter transfer curve) |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | 1.8480 | 0.890 | 1.228 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk min | 1.8690 | 0.890 | 1.210 | no | 1 | fs_025C_0v40 mismatch: 58 of 100 samples leave Q, clkn or clkp more than 10 % of VDD off its rail, worst 100.0 % (q, hold 0, CLK high, D high) |
 | loop 0.22 reset 0.15 gate 0.22 out 0.15 clk min | 1.8732 | 0.890 | 1.287 | no | 9 | fs_025C_0v40: master loop MEC 0.031 VDD under 0.15 |
-| loop 0.22 reset 0.22 gate 0.15 out 0.15 clk min | 1.8732 | 0.889 | 1.234 | no | 2 | fs_025C_0v40: master loop MEC 0.074 VDD under 0.15 |
-| loop 0.20 reset 0.22 gate 0.22 out 0.15 clk min | 1.8816 | 0.889 | 1.236 | yes | 0 |  |
+| loop 0.22 reset 0.22 gate 0.15 out 0.15 clk min | 1.8732 | 0.889 | 1.234 | no | 9 | fs_025C_0v40: master loop MEC 0.074 VDD under 0.15 |
+| loop 0.20 reset 0.22 gate 0.22 out 0.15 clk min | 1.8816 | 0.889 | 1.236 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
 | loop 0.25 reset 0.15 gate 0.15 out 0.15 clk min | 1.8900 | 0.889 | 1.294 | no | 9 | fs_025C_0v40: master loop MEC 0.000 VDD under 0.15 |
-| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk min | 1.9320 | 0.890 | 1.248 | yes | 0 |  |
-| loop 0.22 reset 0.22 gate 0.22 out 0.22 clk min | 1.9614 | 0.889 | 1.229 | yes | 0 |  |
-| loop 0.25 reset 0.22 gate 0.22 out 0.15 clk min | 2.0076 | 0.889 | 1.269 | yes | 0 |  |
-| loop 0.25 reset 0.25 gate 0.25 out 0.15 clk min | 2.0580 | 0.889 | 1.284 | yes | 0 |  |
-| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk wide | 1.9950 | 1.315 | 1.294 | yes | 0 |  |
-| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk long | 1.9614 | 0.963 | 1.230 | yes | 0 |  |
+| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk min | 1.9320 | 0.890 | 1.248 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.22 reset 0.22 gate 0.22 out 0.22 clk min | 1.9614 | 0.889 | 1.229 | no | 1 | fs_025C_0v40 mismatch: 58 of 100 samples leave Q, clkn or clkp more than 10 % of VDD off its rail, worst 100.0 % (q, hold 0, CLK high, D high) |
+| loop 0.25 reset 0.22 gate 0.22 out 0.15 clk min | 2.0076 | 0.889 | 1.269 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.25 reset 0.25 gate 0.25 out 0.15 clk min | 2.0580 | 0.889 | 1.284 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk wide | 1.9950 | 1.315 | 1.294 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.22 reset 0.22 gate 0.22 out 0.15 clk long | 1.9614 | 0.963 | 1.230 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p17 | 1.8648 | 0.907 | 1.205 | no | 8 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.32, so it is not an inverter transfer curve) |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p17 | 1.8858 | 0.908 | 1.186 | no | 1 | fs_025C_0v40: master loop curves are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.32, so it is not an inverter transfer curve) |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p18 | 1.8732 | 0.916 | 1.205 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 (chosen, drawn) | 1.8942 | 0.916 | 1.186 | no | 1 | fs_025C_0v40 mismatch: 2 of 100 samples leave Q, clkn or clkp more than 10 % of VDD off its rail, worst 99.6 % (q, hold 1, CLK low, D low) |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p20 | 1.8900 | 0.938 | 1.213 | no | 7 | fs_025C_0v40: clear with CLK low at 1 H: Q 26.3 mV off its rail |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p20 | 1.9110 | 0.938 | 1.194 | no | 1 | fs_025C_0v40 mismatch: 9 of 100 samples leave Q, clkn or clkp more than 10 % of VDD off its rail, worst 99.9 % (q, hold 1, CLK high, D low) |
 
 Every failure of every candidate is printed by the study, and `dfrlc_1_sizing.csv` holds the figures of each candidate at each corner.
 
@@ -112,6 +123,7 @@ The least loop MEC of every candidate over the corners is given below.
 | loop 0.22 reset 0.15 gate 0.15 out 0.15 clk min | 0.000 | fs_025C_0v40 | 0.000 | fs_025C_0v40 |
 | loop 0.18 reset 0.22 gate 0.22 out 0.15 clk min | invalid | fs_025C_0v40 | 0.136 | fs_025C_0v40 |
 | loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk min | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
 | loop 0.22 reset 0.15 gate 0.22 out 0.15 clk min | 0.031 | fs_025C_0v40 | 0.030 | fs_025C_0v40 |
 | loop 0.22 reset 0.22 gate 0.15 out 0.15 clk min | 0.074 | fs_025C_0v40 | 0.027 | fs_025C_0v40 |
 | loop 0.20 reset 0.22 gate 0.22 out 0.15 clk min | 0.181 | fs_025C_0v40 | 0.178 | fs_025C_0v40 |
@@ -122,8 +134,14 @@ The least loop MEC of every candidate over the corners is given below.
 | loop 0.25 reset 0.25 gate 0.25 out 0.15 clk min | 0.152 | sf_025C_0v40 | 0.152 | sf_025C_0v40 |
 | loop 0.22 reset 0.22 gate 0.22 out 0.15 clk wide | 0.170 | sf_025C_0v40 | 0.170 | sf_025C_0v40 |
 | loop 0.22 reset 0.22 gate 0.22 out 0.15 clk long | 0.170 | sf_025C_0v40 | 0.170 | sf_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p17 | invalid | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p17 | invalid | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p18 | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p20 | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p20 | 0.175 | fs_025C_0v40 | 0.168 | fs_025C_0v40 |
 
-Candidates under the limit at some corner: 10 of 18, in 20 loop and corner cases. A loop shown as invalid has a curve that rises somewhere as fast as the sweep, so it is no inverter transfer curve and the loop fails.
+Candidates under the limit at some corner: 12 of 25, in 22 loop and corner cases. A loop shown as invalid has a curve that rises somewhere as fast as the sweep, so it is no inverter transfer curve and the loop fails.
 
 ## 5. Capture and clear
 
@@ -131,11 +149,11 @@ The capture bench clears the flop with CLK low, releases the clear, clocks in 1,
 
 | Corner | Half period (us) | Worst Q offset (mV) | Check | Result |
 |--------|-----------------:|--------------------:|-------|--------|
-| tt_025C_0v40 | 20 | 0.0 | hold 0 with CLK low at 14 H | pass |
-| ss_n40C_0v40 | 4000 | 0.0 | capture 0 at 5 H | pass |
-| ff_125C_0v40 | 1 | 1.6 | hold 0 with CLK low at 14 H | pass |
-| sf_025C_0v40 | 200 | 0.3 | hold 1 with CLK low at 7.5 H | pass |
-| fs_025C_0v40 | 200 | 26.4 | hold 0 with CLK low at 14 H | pass |
+| tt_025C_0v40 | 20 | 0.0 | hold 1 with CLK low at 7.5 H | pass |
+| ss_n40C_0v40 | 4000 | 0.1 | hold 1 with CLK low at 7.5 H | pass |
+| ff_125C_0v40 | 1 | 0.2 | hold 0 with CLK low at 14 H | pass |
+| sf_025C_0v40 | 200 | 1.0 | hold 1 with CLK low at 7.5 H | pass |
+| fs_025C_0v40 | 200 | 1.0 | hold 0 with CLK low at 14 H | pass |
 
 The candidates below fail the capture bench.
 
@@ -154,18 +172,29 @@ The flop stores D at a rising edge, the clock is then parked high or lowered and
 
 | Corner | CLK parked | Stored | Q at start (mV) | Worst Q (mV) | Q at 10 ms (mV) | Result |
 |--------|------------|-------:|----------------:|-------------:|----------------:|--------|
-| ff_125C_0v40 | low | 0 | 1.6 | 1.6 | 1.6 | pass |
-| ff_125C_0v40 | low | 1 | 400.0 | 400.0 | 400.0 | pass |
-| ff_125C_0v40 | high | 0 | 1.6 | 1.6 | 1.6 | pass |
-| ff_125C_0v40 | high | 1 | 400.0 | 400.0 | 400.0 | pass |
-| fs_025C_0v40 | low | 0 | 26.4 | 26.4 | 26.4 | pass |
+| ff_125C_0v40 | low | 0 | 0.2 | 0.2 | 0.2 | pass |
+| ff_125C_0v40 | low | 1 | 399.9 | 399.9 | 399.9 | pass |
+| ff_125C_0v40 | high | 0 | 0.2 | 0.2 | 0.2 | pass |
+| ff_125C_0v40 | high | 1 | 399.9 | 399.9 | 399.9 | pass |
+| fs_025C_0v40 | low | 0 | 1.0 | 1.0 | 1.0 | pass |
 | fs_025C_0v40 | low | 1 | 400.0 | 400.0 | 400.0 | pass |
-| fs_025C_0v40 | high | 0 | 26.3 | 26.3 | 26.3 | pass |
+| fs_025C_0v40 | high | 0 | 1.0 | 1.0 | 1.0 | pass |
 | fs_025C_0v40 | high | 1 | 400.0 | 400.0 | 400.0 | pass |
 
-The candidates that fail retention are loop 0.15 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.18 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.20 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.22 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.25 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.22 reset 0.15 gate 0.22 out 0.15 clk min.
+The candidates that fail retention are loop 0.15 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.15 reset 0.22 gate 0.22 out 0.15 clk min, loop 0.18 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.20 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.22 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.25 reset 0.15 gate 0.15 out 0.15 clk min, loop 0.22 reset 0.15 gate 0.22 out 0.15 clk min.
 
-## 7. CLK charge
+## 7. Mismatch
+
+`benches/mismatch.py` runs 100 copies of the candidate at fs_025C_0v40 on the kit's `fs_mm` section, 10 copies to a session with seeds 1 to 10, each copy with one kisma__inv_1 on Q. It clears the flop at both clock levels and holds each state with D at the other level for 2 ms, and reads Q, clkn and clkp at the end of each hold. The table gives every screened candidate, with the level furthest from its rail.
+
+| Candidate | Failing samples | Worst (% of VDD) | Where |
+|-----------|----------------:|-----------------:|-------|
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk min | 58 | 100.0 | q, hold 0, CLK high, D high |
+| loop 0.22 reset 0.22 gate 0.22 out 0.22 clk min | 58 | 100.0 | q, hold 0, CLK high, D high |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | 2 | 99.6 | q, hold 1, CLK low, D low |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p20 | 9 | 99.9 | q, hold 1, CLK high, D low |
+
+## 8. CLK charge
 
 A copy of each candidate has its own CLK source, which rises from 0 to VDD over half a half period, stays for half a half period and falls the same way. The charge this source delivers, integrated over each edge and the time after it up to the next edge, is divided by VDD. D is low and RESET_B high. The table gives both edges at tt_025C_0v40 and ff_125C_0v40. The `clock_cap.dfrlc_1_ff` row of the specification allows at most 1.2 fF, and the chosen sizing meets it at ff_125C_0v40.
 
@@ -179,6 +208,7 @@ A copy of each candidate has its own CLK source, which rises from 0 to VDD over 
 | loop 0.22 reset 0.15 gate 0.15 out 0.15 clk min | 0.730 | 0.730 | 0.890 | 0.889 |
 | loop 0.18 reset 0.22 gate 0.22 out 0.15 clk min | 0.729 | 0.730 | 0.889 | 0.889 |
 | loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | 0.730 | 0.730 | 0.890 | 0.889 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk min | 0.730 | 0.730 | 0.890 | 0.889 |
 | loop 0.22 reset 0.15 gate 0.22 out 0.15 clk min | 0.730 | 0.730 | 0.890 | 0.889 |
 | loop 0.22 reset 0.22 gate 0.15 out 0.15 clk min | 0.730 | 0.730 | 0.889 | 0.889 |
 | loop 0.20 reset 0.22 gate 0.22 out 0.15 clk min | 0.730 | 0.730 | 0.889 | 0.889 |
@@ -189,75 +219,82 @@ A copy of each candidate has its own CLK source, which rises from 0 to VDD over 
 | loop 0.25 reset 0.25 gate 0.25 out 0.15 clk min | 0.730 | 0.730 | 0.889 | 0.889 |
 | loop 0.22 reset 0.22 gate 0.22 out 0.15 clk wide | 1.078 | 1.078 | 1.315 | 1.314 |
 | loop 0.22 reset 0.22 gate 0.22 out 0.15 clk long | 0.807 | 0.807 | 0.963 | 0.961 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p17 | 0.748 | 0.749 | 0.907 | 0.907 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p17 | 0.749 | 0.749 | 0.908 | 0.907 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p18 | 0.758 | 0.758 | 0.916 | 0.915 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | 0.758 | 0.758 | 0.916 | 0.915 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk p20 | 0.782 | 0.782 | 0.938 | 0.938 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p20 | 0.782 | 0.782 | 0.938 | 0.938 |
 
-For the chosen sizing at tt_025C_0v40, the small-signal capacitance of CLK at 1000 Hz was found at 201 DC levels of CLK from 0 to VDD, and its integral over the swing, divided by VDD, is 0.729 fF against 0.730 fF from the transient (0.1 % apart, the run stops above 10 %). The capacitance peaks at 2.58 fF near the switching point of the CLK inverter, where the Miller charge of clkn adds to the gate charge, and is 0.58 fF at its least. The frequency is far below the pole of clkn, so the ac figure is the quasi-static one that a slow edge sees.
+For the chosen sizing at tt_025C_0v40, the small-signal capacitance of CLK at 1000 Hz was found at 201 DC levels of CLK from 0 to VDD, and its integral over the swing, divided by VDD, is 0.755 fF against 0.758 fF from the transient (0.4 % apart, the run stops above 10 %). The capacitance peaks at 2.76 fF near the switching point of the CLK inverter, where the Miller charge of clkn adds to the gate charge, and is 0.61 fF at its least. The frequency is far below the pole of clkn, so the ac figure is the quasi-static one that a slow edge sees.
 
-## 8. Energy per cycle
+## 9. Energy per cycle
 
 A copy of each candidate has its own supply on VPWR and VPB, and is clocked with a period of two half periods while D toggles once per cycle, so Q rises in one cycle and falls in the next. The energy per cycle is the supply charge over two full periods times VDD, divided by two. Leakage is included and nothing is subtracted. The charge drawn from the CLK and D sources belongs to the cells that drive them and is not counted, and Q has no load. The table gives the chosen sizing, with the leakage part estimated from the settled supply current before each edge.
 
 | Corner | Half period (us) | Energy (fJ) | Leakage part (fJ) |
 |--------|-----------------:|------------:|------------------:|
-| tt_025C_0v40 | 20 | 1.228 | 0.082 |
-| ss_n40C_0v40 | 4000 | 1.578 | 0.483 |
-| ff_125C_0v40 | 1 | 7.989 | 6.443 |
-| sf_025C_0v40 | 200 | 3.049 | 1.774 |
-| fs_025C_0v40 | 200 | 25.994 | 24.813 |
+| tt_025C_0v40 | 20 | 1.186 | 0.028 |
+| ss_n40C_0v40 | 4000 | 1.592 | 0.483 |
+| ff_125C_0v40 | 1 | 4.197 | 2.696 |
+| sf_025C_0v40 | 200 | 3.044 | 1.766 |
+| fs_025C_0v40 | 200 | 6.057 | 4.697 |
 
 The hand estimate at tt_025C_0v40 counts C VDD^2 for each switched net per rise, from the small-signal capacitance of the net at 1 kHz with the flop holding Q = 0, plus the leakage part. The clock nets rise once per cycle (half a rise at each clock level is taken), and m2, s1, s2 and Q once in two cycles. m2 is measured with the slave gate closed, when it switches, and s1, s2 and Q with it open. Crowbar current and the internal stack nets are not counted.
 
 | Net | CLK level | Capacitance (fF) | Rises per cycle |
 |-----|-----------|-----------------:|----------------:|
-| clkn | low | 2.378 | 0.5 |
-| clkn | high | 2.250 | 0.5 |
+| clkn | low | 2.406 | 0.5 |
+| clkn | high | 2.274 | 0.5 |
 | clkp | low | 1.650 | 0.5 |
-| clkp | high | 1.732 | 0.5 |
+| clkp | high | 1.725 | 0.5 |
 | m2 | low | 1.528 | 0.5 |
-| s1 | high | 2.415 | 0.5 |
+| s1 | high | 2.477 | 0.5 |
 | s2 | high | 1.061 | 0.5 |
-| Q | high | 0.419 | 0.5 |
+| Q | high | 0.417 | 0.5 |
 
-The switched capacitance is 6.717 fF, giving 1.075 fJ, and with 0.082 fJ of leakage the estimate is 1.157 fJ against 1.228 fJ simulated, a ratio of 1.06. The run stops if the ratio is outside 1/1.5 to 1.5.
+The switched capacitance is 6.769 fF, giving 1.083 fJ, and with 0.028 fJ of leakage the estimate is 1.111 fJ against 1.186 fJ simulated, a ratio of 1.07. The run stops if the ratio is outside 1/1.5 to 1.5.
 
-## 9. Stretch points
+## 10. Stretch points
 
 The stretch rows of the loop figures put tt at 0.30 V, and fs at 125 C and sf at -40 C. They gate nothing and take no part in the choice. The loop MEC (as MEC / VDD) and the capture bench are given below.
 
 | Candidate | Point | Half period (us) | Master | Slave | Capture | CLK charge (fF) | Energy (fJ) |
 |-----------|-------|-----------------:|-------:|------:|---------|----------------:|------------:|
-| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | tt_025C_0v30 | 200 | 0.365 | 0.365 | pass | 0.715 | 1.213 |
-| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | fs_125C_0v40 | 20 | invalid | 0.000 | fail (13 checks) | 0.748 | 269.532 |
-| loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min | sf_n40C_0v40 | 4000 | 0.117 | 0.123 | pass | 0.729 | 1.863 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | tt_025C_0v30 | 200 | 0.365 | 0.365 | pass | 0.746 | 0.853 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | fs_125C_0v40 | 20 | invalid | 0.000 | fail (5 checks) | 0.868 | 118.870 |
+| loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 | sf_n40C_0v40 | 4000 | 0.117 | 0.123 | pass | 0.765 | 1.862 |
 
-At fs_125C_0v40, the master loop curves of loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.382, so it is not an inverter transfer curve).
+At fs_125C_0v40, the master loop curves of loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 are not inverter curves (with D = 0, vout a rises as fast as vin or faster near vin = 0.384, so it is not an inverter transfer curve).
 
-At fs_125C_0v40, loop 0.20 reset 0.20 gate 0.20 out 0.15 clk min fails clear with CLK low at 1 H: Q 297 mV, capture 1 at 3 H: Q 297 mV, capture 0 at 5 H: Q 297 mV and 10 more checks.
+At fs_125C_0v40, loop 0.20 reset 0.20 gate 0.20 out 0.20 clk p18 fails capture 1 at 3 H: Q 13 mV, capture 1 at 7 H: Q 13 mV, hold 1 with CLK low at 7.5 H: Q 14 mV and 2 more checks.
 
-## 10. Method and run time
+## 11. Method and run time
 
 Each candidate is a copy of the schematic with w= and l= rewritten on the lines of the devices it sets, under a subcircuit name of its own, and the rewritten copy is read back to check every size. The loop decks use a second copy whose m1, m2, s1, s2, clkn and clkp are ports. Every deck carries the `[spice] options` of `signoff/kisma.toml` and runs with ngbehavior=hsa on one thread, in a folder of its own. The loop sweeps run from 0 to VDD in VDD/200 steps, 2 candidates (16 forced copies) to a deck, and every point is solved afresh. In each forced copy no other loop is closed, so each point has one solution. The MEC is taken with `mec.mec`, with the forward stage as y = fa(x) and the feedback stage as x = fb(y). Every loop MEC is found again by the direct square search of `mec.wings_by_search`, and the study stops where the two differ by more than 0.5 mV. The second method of the signed-off rows, two opposed DC sources in the storage nets, comes with the loop bench.
 
-Transient edges take 5 % of a half period in 20 pwl segments, and the step is limited to 1/400 of a half period in the capture decks and to 10 us in the retention decks. The chosen sizing was run again alone with a 4 times finer limit (1/400 of the store half period for retention). Its Q levels moved by at most 0.00 % of VDD, its energy by 0.51 % and its CLK charge by 0.06 %, and the run stops above 1 % of VDD or 3 %. A larger step is not safe here, because a step that spans a clock edge can settle a latch on the wrong state.
+Transient edges take 5 % of a half period in 20 pwl segments, and the step is limited to 1/400 of a half period in the capture decks and to 10 us in the retention decks. The chosen sizing was run again alone with a 4 times finer limit (1/400 of the store half period for retention). Its Q levels moved by at most 0.00 % of VDD, its energy by 0.50 % and its CLK charge by 0.05 %, and the run stops above 1 % of VDD or 3 %. A larger step is not safe here, because a step that spans a clock edge can settle a latch on the wrong state.
 
-Sessions ran at most 6 side by side. The ngspice wall time per point, summed over its sessions, is given below.
+Sessions ran at most 7 side by side. The ngspice wall time per point, summed over its sessions, is given below.
 
 | Point | Sessions | Wall time (s) |
 |-------|---------:|--------------:|
-| tt_025C_0v40 | 13 | 1377 |
-| ss_n40C_0v40 | 11 | 1612 |
-| ff_125C_0v40 | 13 | 1132 |
-| sf_025C_0v40 | 11 | 1089 |
-| fs_025C_0v40 | 13 | 1225 |
-| tt_025C_0v30 | 2 | 63 |
-| fs_125C_0v40 | 2 | 46 |
-| sf_n40C_0v40 | 2 | 62 |
+| tt_025C_0v40 | 17 | 595 |
+| ss_n40C_0v40 | 15 | 744 |
+| ff_125C_0v40 | 17 | 538 |
+| sf_025C_0v40 | 15 | 413 |
+| fs_025C_0v40 | 17 | 481 |
+| tt_025C_0v30 | 2 | 22 |
+| fs_125C_0v40 | 2 | 15 |
+| sf_n40C_0v40 | 2 | 24 |
 
 The elapsed time of each step is given below.
 
 | Step | Sessions | Elapsed (s) |
 |------|---------:|------------:|
-| candidates | 52 | 1034 |
-| chosen sizing | 15 | 267 |
-| total | 67 | 1301 |
+| candidates | 72 | 406 |
+| mismatch screen | 40 | 104 |
+| chosen sizing | 15 | 103 |
+| total | 127 | 613 |
 
-The figures were produced by `$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1 --jobs 6 --work /tmp/sizing/final2` at commit 7b02bb3. The schematic read was `cells/kisma__dfrlc_1/kisma__dfrlc_1.spice` as git object abb567ed2fff.
+The figures were produced by `$PYTHON_EXE study/sizing/flop.py kisma__dfrlc_1 --jobs 7 --work /tmp/sizing/issue35c` at commit 5febfd8. The schematic read was `cells/kisma__dfrlc_1/kisma__dfrlc_1.spice` as git object f2b2d9f3f02d.
