@@ -650,25 +650,36 @@ kisma__stinv_1`` at commit 32d7711).
 so the sizing is a choice of pFET lengths. The study
 ``study/sizing/flop.py`` tries the latch pFETs at 0.15 to 0.25 um in
 three groups (the loop pFETs, the two clear pFETs and the two input
-gate pFETs), the output pFET at 0.15 and 0.22 um, and the first CLK
-inverter at its minimum size, with a 0.22 um pFET and with a 0.84 um
-pFET, 18 candidates in all. A candidate must capture, hold and clear at
-all five corners, hold a 0 and a 1 for 10 ms at ff_125C_0v40 and
-fs_025C_0v40 with the clock parked at each level and D at the other
-level, and keep a loop MEC of at least 0.15 VDD in each holding phase at
-every corner. The loop MEC is a design check on a copy of the schematic
-whose storage nets are forced in turn, one copy per D level, and the
-signed-off rows come with the loop bench. Among the candidates that
-pass, the lowest CLK charge wins, then the smallest gate area (the sum
-of W x L), then the lowest energy per cycle at tt.
+gate pFETs), the output pFET at 0.15, 0.20 and 0.22 um, the first CLK
+inverter with a 0.22 um and with a 0.84 um wide pFET, and the pFETs of
+both clock inverters at 0.15, 0.17, 0.18 and 0.20 um, 25 candidates in
+all. A candidate must capture, hold and clear at all five corners with
+Q within 1 % of VDD of its rail, hold a 0 and a 1 for 10 ms at
+ff_125C_0v40 and fs_025C_0v40 with the clock parked at each level and D
+at the other level, and keep a loop MEC of at least 0.15 VDD in each
+holding phase at every corner. The loop MEC is a design check on a copy
+of the schematic whose storage nets are forced in turn, one copy per D
+level, and the signed-off rows come with the loop bench. A candidate
+that meets these requirements is then run in 100 mismatch samples at
+fs_025C_0v40 by the bench of section 4.5, where no sample may fail.
+Among the candidates that pass, the lowest CLK charge wins, then the
+smallest gate area (the sum of W x L), then the lowest energy per cycle
+at tt.
 
-Eight candidates pass. Every one with the minimum CLK inverter takes the
-same CLK charge, so the gate area decides, and the chosen sizing puts
-every latch pFET at 0.20 um with the output pFET at 0.15 um. With the
-clear or the input gate pFETs at 0.15 um the off devices leak enough at
-fs that the master cannot hold a 1, or the loop MEC falls to 0.03 VDD.
-The loop MEC of the chosen sizing, the worse of the two D levels, is
-given below.
+Four candidates meet the nominal requirements, and none of them passes
+the mismatch screen on the schematic. With 0.15 um clock pFETs 58 of 100
+samples fail, most with a clock phase or Q off its rail. With both clock
+pFETs at 0.20 um 9 fail, because the second inverter raises clkp late
+and the master loses a 1 on the rising edge. The drawn sizing, with
+every latch pFET and the output pFET at 0.20 um and both clock pFETs at
+0.18 um, fails in 2 samples, each of which loses a stored 1 on a clock
+edge (section 4.5). It has the fewest failing samples, so the study
+reports its figures and then stops with an error. With the clear or the
+input gate pFETs at 0.15 um the off devices leak enough at fs that the
+master cannot hold a 1, or the loop MEC falls to 0.03 VDD. With clock
+pFETs of 0.17 um the master loop's curves at fs are no inverter curves,
+and a 0.15 um output pFET leaves Q 26 mV off its rail at fs. The loop
+MEC of the drawn sizing, the worse of the two D levels, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -699,13 +710,14 @@ given below.
      - 0.168
      - 0.15
 
-The CLK pin takes 0.730 fF at tt and 0.890 fF at ff_125C_0v40 on the
-schematic, the charge over the swing on the worse edge. The small-signal
+The CLK pin takes 0.758 fF at tt and 0.916 fF at ff_125C_0v40 on the
+schematic, the charge over the swing on the worse edge, against 0.730
+and 0.890 fF for the candidates with minimum clock inverters. The small-signal
 capacitance of CLK at 1 kHz, integrated over the swing at tt, gives
-0.729 fF. A 0.22 um pFET in the CLK inverter would raise the ff figure
-to 0.963 fF and a 0.84 um pFET to 1.315 fF. Every retention case holds,
-with Q at 1.6 mV or 400 mV after 10 ms at ff and 26.4 mV or 400 mV at
-fs. The energy per clock cycle, with D toggling every cycle and Q
+0.755 fF. A 0.22 um pFET in the CLK inverter alone would raise the ff
+figure to 0.963 fF and a 0.84 um pFET to 1.315 fF. Every retention case
+holds, with Q at 0.2 mV or 399.9 mV after 10 ms at ff and 1.0 mV or
+400.0 mV at fs. The energy per clock cycle, with D toggling every cycle and Q
 unloaded, is the supply charge times VDD and includes leakage. It is
 given below.
 
@@ -719,27 +731,28 @@ given below.
      - Leakage part (fJ)
    * - tt_025C_0v40
      - 20 us
-     - 1.228
-     - 0.082
+     - 1.186
+     - 0.028
    * - ss_n40C_0v40
      - 4 ms
-     - 1.578
+     - 1.592
      - 0.483
    * - ff_125C_0v40
      - 1 us
-     - 7.989
-     - 6.443
+     - 4.197
+     - 2.696
    * - sf_025C_0v40
      - 200 us
-     - 3.049
-     - 1.774
+     - 3.044
+     - 1.766
    * - fs_025C_0v40
      - 200 us
-     - 25.994
-     - 24.813
+     - 6.057
+     - 4.697
 
 At tt the switched capacitance of each net times VDD squared, plus the
-leakage, gives 1.157 fJ, within 6 % of the simulated figure. At the
+leakage, gives 1.111 fJ, within 7 % of the simulated figure. At ff and
+fs most of the energy is leakage. At the
 stretch points the loops keep 0.365 VDD at tt and 0.30 V, but at sf and
 -40 C they fall to 0.117 and 0.123 VDD, and at fs and 125 C the master
 loop has no second stable state and the flop cannot hold a 1, the case
@@ -751,9 +764,57 @@ quarter of the time step to show that no level moves.
 Every loop MEC is found a second time by a direct search for the largest
 square (``mec.wings_by_search``), and the study stops where the two
 differ by more than 0.5 mV. The figures are from ``$PYTHON_EXE
-study/sizing/flop.py kisma__dfrlc_1 --jobs 6 --work /tmp/sizing/final2``
-at commit 7b02bb3 (``study/sizing/dfrlc_1_sizing.md``), which took
-22 minutes on six sessions.
+study/sizing/flop.py kisma__dfrlc_1 --jobs 7 --work /tmp/sizing/issue35c``
+at commit 5febfd8 (``study/sizing/dfrlc_1_sizing.md``), which took
+10.2 minutes on seven sessions.
+
+4.5 Mismatch
+------------
+
+The mismatch bench ``benches/mismatch.py`` runs copies of an extracted
+cell at fs_025C_0v40 on the kit's ``fs_mm`` section, which gives every
+device a mismatch draw of its own. Ten copies share an ngspice session,
+each session has a seed of its own, so that a run of N samples uses
+seeds 1 to N/10, and every copy drives one ``kisma__inv_1``. A session
+ends with an operating point of the same copies, which must agree with
+the settled levels of its transient within 0.5 % of VDD.
+
+The flop is cleared at both clock levels and then holds each of its four
+states with D at the other level, 2 ms each, and Q, clkn and clkp are
+read at the end of each hold. A sample fails where any of them stands
+more than 10 % of VDD off its rail. The Schmitt inverter sees A rise from
+0 to VDD over 20 ms, stay for 2 ms and fall back, and a sample fails
+unless Y falls on the rise and rises again on the fall. The limit of
+both is no failing sample, and ``tests/test_mismatch.py`` holds it. The
+results of ``make mismatch`` at commit bca6547 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Cell
+     - Samples
+     - Failing
+     - Level furthest from its rail
+   * - ``kisma__dfrlc_1``
+     - 30
+     - 0
+     - clkn with CLK high, 4.0 % of VDD
+   * - ``kisma__stinv_1``
+     - 240
+     - 1
+     - sample 220, whose Y stays at 0.37 V with A at VDD
+
+Run with 1000 samples (``benches/mismatch.py CELL --samples 1000`` at
+commit bca6547), the flop fails in one, which loses a captured 1 on the
+rising CLK edge. As clkn falls, the slave's input gate opens onto s1,
+which still holds the old level, and the shared charge lifts m2 past the
+master's feedback inverter while clkp closes the master loop. On the
+schematic the same race fails 2 of 100 samples (section 4.4). The
+Schmitt inverter fails in one of 1000 as well, sample 220. Both stand in
+``signoff/pending``. The ramp's switching points lag a DC sweep by 3 mV
+on the rise and 6 mV on the fall at fs, which the test checks against
+the hysteresis bench, and the counts read settled levels only.
 
 5 Comparison with the Kit
 =========================

@@ -196,7 +196,9 @@ the design as it stands, with the shortest run that shows it.
        keeps at least 0.168 VDD (slave loop at fs), and the candidates with
        0.15 um clear or gate pFETs fall to 0.000 and 0.027 VDD there
        (datasheet, section 4.4). The signed rows come with the loop bench
-       (``benches:flop_loop_mec`` in ``signoff/pending``).
+       (``benches:flop_loop_mec`` in ``signoff/pending``). The flop's held
+       states under mismatch are run by ``benches/mismatch.py`` in
+       ``tests/test_mismatch.py`` and in the study's mismatch screen.
    * - S3
      - The macro has no Liberty, so a hold race at DIN against a user's flop
        on the same clock goes unseen.
