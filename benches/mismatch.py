@@ -110,21 +110,8 @@ def netlists(cell, netlist, load):
 
 
 def pwl(start, changes, vdd, hold):
-    """pwl() of a level that starts at start and flips at the given times in holds."""
-    edge = EDGE_FRACTION * hold
-    pairs = [(0.0, start * vdd)]
-    level = start
-    for at, new in sorted(changes):
-        if new == level:
-            raise MismatchError(f"the change at {at} holds does not change the level")
-        t0 = at * hold
-        if t0 <= pairs[-1][0]:
-            raise MismatchError(f"the edge at {at} holds overlaps the one before")
-        for k in range(EDGE_SEGMENTS + 1):
-            pairs.append((t0 + edge * k / EDGE_SEGMENTS,
-                          vdd * (level + (new - level) * k / EDGE_SEGMENTS)))
-        level = new
-    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) + ")"
+    """pwl() text of a level that flips at the given times in holds."""
+    return spice.pwl(start, changes, vdd, hold, EDGE_FRACTION, EDGE_SEGMENTS, "holds")
 
 
 # ---------------------------------------------------------------- flop

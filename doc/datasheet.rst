@@ -668,12 +668,11 @@ at tt.
 
 Four candidates meet the nominal requirements, and none of them passes
 the mismatch screen on the schematic. With 0.15 um clock pFETs 58 of 100
-samples fail, most with a clock phase or Q off its rail. With both clock
-pFETs at 0.20 um 9 fail, because the second inverter raises clkp late
-and the master loses a 1 on the rising edge. The drawn sizing, with
-every latch pFET and the output pFET at 0.20 um and both clock pFETs at
-0.18 um, fails in 2 samples, each of which loses a stored 1 on a clock
-edge (section 4.5). It has the fewest failing samples, so the study
+samples fail, 51 of them with a clock phase off its rail. With both
+clock pFETs at 0.20 um 9 fail, each losing a stored 1 on a clock edge,
+five of them on the rising edge. The drawn sizing, with every latch pFET
+and the output pFET at 0.20 um and both clock pFETs at 0.18 um, fails in
+2 samples, one on each edge, each losing a stored 1 (section 4.5). It has the fewest failing samples, so the study
 reports its figures and then stops with an error. With the clear or the
 input gate pFETs at 0.15 um the off devices leak enough at fs that the
 master cannot hold a 1, or the loop MEC falls to 0.03 VDD. With clock
@@ -810,7 +809,8 @@ commit bca6547), the flop fails in one, which loses a captured 1 on the
 rising CLK edge. As clkn falls, the slave's input gate opens onto s1,
 which still holds the old level, and the shared charge lifts m2 past the
 master's feedback inverter while clkp closes the master loop. On the
-schematic the same race fails 2 of 100 samples (section 4.4). The
+schematic 2 of 100 samples lose a stored 1, one on each clock edge
+(section 4.4). The
 Schmitt inverter fails in one of 1000 as well, sample 220. Both stand in
 ``signoff/pending``. The ramp's switching points lag a DC sweep by 3 mV
 on the rise and 6 mV on the fall at fs, which the test checks against
@@ -1703,6 +1703,13 @@ The flop's characterisation is the largest part of both runs (section
 6.6), and ``signoff`` spends 148 s of the two-core run on ``arcs``. The second simulation of the flop's setup and hold
 adds five ngspice runs to the pytest suite, which takes 77 s on eight
 cores and 105 s on two.
+
+``tests/test_mismatch.py`` runs the mismatch bench of section 4.5 in 29
+sessions, three more that check that a seed repeats its draws, and the
+hysteresis deck once, all at fs. At commit 460edda it took
+93 s of the pytest suite on eight cores and 280 s alone under ``taskset
+-c 0,1``, and the whole CI run took 387 s on eight cores; the two-core CI
+run was not repeated there.
 
 The hysteresis bench adds twenty ngspice runs to ``signoff run`` (about
 30 s each, most of it gmin stepping at the sweep points) and the fault

@@ -23,7 +23,7 @@ VDD = 0.40
 FLOP = "kisma__dfrlc_1"
 SCHMITT = "kisma__stinv_1"
 EXTRACTED = ROOT / "build" / "extracted"
-JOBS = os.cpu_count() or 1
+JOBS = len(os.sched_getaffinity(0))
 
 # The bench's ramp at fs lags the DC sweep by about 3 mV on the rise and
 # 6 mV on the fall, in the ramp's own direction. The bench's counts read
@@ -172,9 +172,9 @@ def test_sessions_have_seeds_of_their_own():
 
 
 def test_pwl_refuses_overlap_and_no_change():
-    with pytest.raises(MismatchError, match="overlaps"):
+    with pytest.raises(spice.StudyError, match="overlaps"):
         mismatch.pwl(0, [(1, 1), (1.001, 0)], VDD, 1.0)
-    with pytest.raises(MismatchError, match="does not change"):
+    with pytest.raises(spice.StudyError, match="leaves the level as it is"):
         mismatch.pwl(0, [(1, 0)], VDD, 1.0)
 
 

@@ -413,24 +413,8 @@ def cross_check(vin, forward, back, value, what, tolerance=SEARCH_TOLERANCE):
 # ---- stimuli ---------------------------------------------------------------
 
 def pwl(start, changes, vdd, half):
-    """pwl() text of a level that starts at start (0 or 1) and flips at the given times.
-
-    changes holds (time in half periods, new level). Each edge takes
-    EDGE_FRACTION of a half period in EDGE_SEGMENTS equal segments.
-    """
-    edge = EDGE_FRACTION * half
-    pairs = [(0.0, start * vdd)]
-    level = start
-    for at, new in sorted(changes):
-        t0 = at * half
-        if t0 <= pairs[-1][0]:
-            raise StudyError(f"the edge at {at} half periods overlaps the one before")
-        for k in range(EDGE_SEGMENTS + 1):
-            pairs.append((t0 + edge * k / EDGE_SEGMENTS,
-                          vdd * (level + (new - level) * k / EDGE_SEGMENTS)))
-        level = new
-    body = " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs)
-    return f"pwl({body})"
+    """pwl() text of a level that flips at the given times in half periods."""
+    return spice.pwl(start, changes, vdd, half, EDGE_FRACTION, EDGE_SEGMENTS, "half periods")
 
 
 # capture bench: (time in half periods, expected Q, what)

@@ -156,6 +156,29 @@ def deck_head(title, corner, options):
     ]
 
 
+def pwl(start, changes, vdd, unit, fraction, segments, name="units"):
+    """pwl() text of a level that starts at start (0 or 1) and flips at the given times.
+
+    changes holds (time in units, new level). Each edge takes fraction of a
+    unit in segments equal steps, whose corners bound the time step.
+    """
+    edge = fraction * unit
+    pairs = [(0.0, start * vdd)]
+    level = start
+    for at, new in sorted(changes):
+        if new == level:
+            raise StudyError(f"the change at {at} {name} leaves the level as it is")
+        t0 = at * unit
+        if t0 <= pairs[-1][0]:
+            raise StudyError(f"the edge at {at} {name} overlaps the one before")
+        for k in range(segments + 1):
+            pairs.append((t0 + edge * k / segments,
+                          vdd * (level + (new - level) * k / segments)))
+        level = new
+    body = " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs)
+    return f"pwl({body})"
+
+
 # ---- ngspice ---------------------------------------------------------------
 
 def run_ngspice(folder, deck_text, raw_name="dc.raw", spiceinit=SPICEINIT, outputs=(),
