@@ -18,6 +18,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "study" / "sizing"))
+import dc_sizing  # noqa: E402
 import spice  # noqa: E402
 from spice import StudyError  # noqa: E402
 
@@ -72,9 +73,7 @@ class Corner:
 
 def corner(label, config=spice.CONFIG, mismatch=True):
     for _, process, temp, vdd in spice.corners(config):
-        degrees = f"n{-temp:02d}" if temp < 0 else f"{temp:03d}"
-        name = f"{process}_{degrees}C_{vdd:.2f}".replace(".", "v")
-        if name == label:
+        if dc_sizing.stretch_label(process, temp, vdd) == label:
             return Corner(label, process, temp, vdd, spice.spice_options(config), mismatch)
     raise MismatchError(f"{label} is not a corner of {config}")
 
@@ -459,7 +458,6 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--nominal", action="store_true",
                         help="the corner's own section, without mismatch")
-    parser.add_argument("--max-failing", type=int, default=None)
     args = parser.parse_args(argv)
     samples = args.samples if args.samples is not None else SAMPLES[args.cell]
     try:
@@ -473,11 +471,6 @@ def main(argv=None):
         print(f"mismatch: {error}", file=sys.stderr)
         return 2
     print("\n".join(summary(args.cell, where, samples, args.chunk, args.seed, results, gap)))
-    failing = sum(r["fails"] for r in results)
-    if args.max_failing is not None and failing > args.max_failing:
-        print(f"mismatch: {failing} of {samples} samples fail, limit {args.max_failing}",
-              file=sys.stderr)
-        return 1
     return 0
 
 

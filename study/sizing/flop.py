@@ -835,8 +835,13 @@ def choose(rows, limit, labels, retention_labels, charge_label, energy_label):
     passing = [row for row in rows if not failures(row, limit, labels, retention_labels)]
     if not passing:
         raise StudyError(f"none of the {len(rows)} candidates meets every requirement")
-    lowest = min(worse_edge(row, charge_label) for row in passing)
-    close = [row for row in passing if worse_edge(row, charge_label) <= lowest + CHARGE_STEP_FF]
+    return first_by_charge(passing, charge_label, energy_label)
+
+
+def first_by_charge(pool, charge_label, energy_label):
+    """The choice rule over a pool of rows: CLK charge, then gate area, then energy."""
+    lowest = min(worse_edge(row, charge_label) for row in pool)
+    close = [row for row in pool if worse_edge(row, charge_label) <= lowest + CHARGE_STEP_FF]
     for row in close:
         if energy_label not in row["energy"]:
             raise StudyError(f"{row['name']} has no energy at {energy_label}")
@@ -848,7 +853,7 @@ def fewest_mismatch_failures(rows, limit, labels, retention_labels, charge_label
     """Among rows that meet the nominal requirements, the fewest failing mismatch samples.
 
     This stands in for choose when no row meets every requirement, so that
-    the report can give the best sizing found; ties go by choose's rule.
+    the report can give the best sizing found; ties go by the choice rule.
     """
     nominal = [row for row in rows
                if not nominal_failures(row, limit, labels, retention_labels)]
@@ -859,10 +864,8 @@ def fewest_mismatch_failures(rows, limit, labels, retention_labels, charge_label
             raise StudyError(f"{row['name']} meets the nominal requirements and has no "
                              "mismatch screen")
     fewest = min(row["mismatch"]["failing"] for row in nominal)
-    best = [dict(row, mismatch=dict(row["mismatch"], failing=0)) for row in nominal
-            if row["mismatch"]["failing"] == fewest]
-    picked = choose(best, limit, labels, retention_labels, charge_label, energy_label)
-    return next(row for row in nominal if row["name"] == picked["name"])
+    return first_by_charge([row for row in nominal if row["mismatch"]["failing"] == fewest],
+                           charge_label, energy_label)
 
 
 # ---- limits ----------------------------------------------------------------
