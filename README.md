@@ -35,7 +35,7 @@ The build reads the sky130A PDK from `PDK_ROOT`, the sky130hd platform of OpenRO
 | `block/`          | test block: netlist generator, OpenROAD script with its rail check, KLayout streamer |
 | `lib/`            | Liberty per corner, `kisma__CORNER.lib`                    |
 | `signoff/`        | `kisma.toml`, the locked `kisma.limits.toml`, and `pending` |
-| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), the second simulation of the flop's setup and hold, and the mismatch bench |
+| `benches/`        | `signoff` bench decks and their post-processing (the Schmitt hysteresis bench), the second simulation of the flop's setup and hold, the re-simulation of Liberty figures at a converged time step, and the mismatch bench |
 | `snm/`            | noise margin tools; so far `nearest.py`, which finds the input nearest a gate's output from its netlist |
 | `study/`          | sizing studies: DC sweeps, pair noise margins, Schmitt hysteresis, the flop's loops, and FO4 energy per candidate |
 | `compare/`        | each cell against its nearest `sky130_fd_sc_hd` cell, both extracted |
