@@ -9,10 +9,87 @@ namespace eval char {
     variable slew_high       0.8
     # settled means within this share of VDD of the rail
     variable settle          0.01
+    # A measuring transient takes at least this many time steps over each
+    # edge that it measures. Every input ramp is written as this many
+    # straight segments, whose corners the simulator must land on, and the
+    # maximum time step is no longer than the output edge over this count.
+    variable edge_steps      20
+    # A flop's transients hold long prep steps at the same maximum step,
+    # so its output edge takes this count; tests/test_char_step.py shows
+    # that halving the step moves none of its figures by 0.5 %
+    variable flop_edge_steps 10
+    # A step planned from an estimate of the output edge is this much
+    # shorter than the bound, since the edge can come out shorter
+    variable step_margin     1.25
+    # Every maximum time step is multiplied by this; a test halves it
+    variable step_scale      1.0
+    # Runs of a point (a combinational grid point, a flop's calibration or
+    # delay point) before a step still too long for its output edge stops
+    # the characteriser
+    variable step_runs       3
 }
 
 proc char::num {value} {
     return [format %.6g $value]
+}
+
+# ------------------------------------------------------------ time steps
+# PWL points of a straight ramp from level from to level to, starting at
+# start and lasting length, as edge_steps segments. Times and levels are
+# numbers or ngspice expressions without braces; a time is written in
+# braces, and a level in braces unless both levels are numbers.
+proc char::ramp_points {start length from to} {
+    set n $char::edge_steps
+    set numbers [expr {[string is double -strict $from] && [string is double -strict $to]}]
+    set points {}
+    for {set k 0} {$k <= $n} {incr k} {
+        if {$k == 0} {
+            lappend points "{$start}"
+        } elseif {$k == $n} {
+            lappend points "{$start+$length}"
+        } else {
+            lappend points "{$start+$length*$k/$n}"
+        }
+        if {$numbers} {
+            lappend points [num [expr {$from + ($to - $from) * double($k) / $n}]]
+        } elseif {$k == 0} {
+            lappend points "{$from}"
+        } elseif {$k == $n} {
+            lappend points "{$to}"
+        } else {
+            lappend points "{$from+($to-$from)*$k/$n}"
+        }
+    }
+    return $points
+}
+
+# The maximum step of a transient: limit, or shorter where an estimate of
+# the output edge asks for it, times step_scale. An edge of "" is none;
+# count is the steps over the edge, edge_steps unless given.
+proc char::edge_step {limit edge {count ""}} {
+    if {$edge ne ""} {
+        if {![string is double -strict $edge] || $edge <= 0} {
+            error "char: an output edge of '$edge' s gives no time step"
+        }
+        set limit [expr {min($limit, $edge / ([steps $count] * $char::step_margin))}]
+    }
+    return [expr {$limit * $char::step_scale}]
+}
+
+proc char::steps {count} {
+    return [expr {$count eq "" ? $char::edge_steps : $count}]
+}
+
+# Whether a step takes count steps over a measured edge
+proc char::step_fits {step edge {count ""}} {
+    return [expr {$step <= $edge / [steps $count] * (1 + 1e-9)}]
+}
+
+proc char::check_step {step edge what {count ""}} {
+    if {![step_fits $step $edge $count]} {
+        error "char: $what: the time step of [num $step] s is longer than the [num $edge] s\
+            edge that it measures over [steps $count]"
+    }
 }
 
 # ------------------------------------------------------------ common head
@@ -83,8 +160,8 @@ proc char::calibration_deck {config corner netlist ports} {
         "meas tran cross_r when v(yr)=$half rise=1" \
         "meas tran cross_f when v(yf)=$half fall=1" \
         "let stop2 = 20 * (cross_r + cross_f)" \
-        "let step2 = stop2 / 4000" \
-        "print stop2" \
+        "let step2 = stop2 / 4000 * [num $char::step_scale]" \
+        "print stop2 step2" \
         "tran \$&step2 \$&stop2 0 \$&step2" \
         "meas tran delay_rise trig v(cr) val=$half fall=1 targ v(yr) val=$half rise=1" \
         "meas tran delay_fall trig v(cf) val=$half rise=1 targ v(yf) val=$half fall=1" \
@@ -104,8 +181,10 @@ proc char::calibration_deck {config corner netlist ports} {
 # One session per cell and corner: an operating point per input state for
 # leakage, then one transient per arc, side state and grid point, with the
 # switched input rising at t0 and falling at t1. Returns {deck plan}, where
-# plan lists what each named measurement belongs to.
-proc char::cell_deck {config corner netlist cell ports outputs grid} {
+# plan lists what each named measurement belongs to and the step of each
+# point. Given steps, a dict of point names and maximum steps, the deck
+# holds the transients of those points alone, at those steps.
+proc char::cell_deck {config corner netlist cell ports outputs grid {steps {}}} {
     set vdd [dict get $corner vdd]
     set inputs {}
     foreach port $ports {
@@ -121,8 +200,9 @@ proc char::cell_deck {config corner netlist cell ports outputs grid} {
     foreach input $inputs {
         set node [string tolower $input]
         lappend lines ".param p_${node}_0=0 p_${node}_1=0"
-        lappend lines "v$node $node 0 pwl(0 {p_${node}_0} {t0} {p_${node}_0} {t0+tr} {p_${node}_1}\
-                       {t1} {p_${node}_1} {t1+tr} {p_${node}_0})"
+        set points [concat 0 "{p_${node}_0}" [ramp_points t0 tr p_${node}_0 p_${node}_1] \
+                        [ramp_points t1 tr p_${node}_1 p_${node}_0]]
+        lappend lines "v$node $node 0 pwl([join $points { }])"
     }
     foreach output [dict keys $outputs] {
         set node [string tolower $output]
@@ -135,7 +215,8 @@ proc char::cell_deck {config corner netlist cell ports outputs grid} {
 
     # leakage and levels, one operating point per state
     set index 0
-    foreach state [states $inputs] {
+    set some [expr {[dict size $steps] > 0}]
+    foreach state [expr {$some ? {} : [states $inputs]}] {
         foreach {input value} $state {
             set node [string tolower $input]
             set level [expr {$value ? $vdd : 0}]
@@ -185,6 +266,13 @@ proc char::cell_deck {config corner netlist cell ports outputs grid} {
                         set slew [lindex $slews $i]
                         set load [lindex $loads $j]
                         lassign [window $grid $slew $load] t0 tr t1 stop step
+                        set step [edge_step $step ""]
+                        if {$some} {
+                            if {![dict exists $steps $name]} {
+                                continue
+                            }
+                            set step [dict get $steps $name]
+                        }
                         lappend lines "alterparam p_${inode}_0 = 0" "alterparam p_${inode}_1 = $vdd"
                         foreach {pin value} $side {
                             set node [string tolower $pin]
@@ -223,7 +311,8 @@ proc char::cell_deck {config corner netlist cell ports outputs grid} {
                                 "meas tran ${name}_v$edge find v($onode) at=$to"
                         }
                         lappend points [dict create name $name slew $slew load $load \
-                                            t0 $t0 tr $tr t1 $t1 stop $stop out1 $out1 out2 $out2]
+                                            t0 $t0 tr $tr t1 $t1 stop $stop out1 $out1 out2 $out2 \
+                                            step $step]
                     }
                 }
                 dict lappend plan arcs [dict create output $output input $input sense $sense \
@@ -240,7 +329,9 @@ proc char::cell_deck {config corner netlist cell ports outputs grid} {
 # Each edge gets the input ramp plus twenty FO4 delays, scaled up with the
 # load past the FO4 load, so that the output settles well inside it; the
 # settle check still judges every edge. The transient runs two steps past
-# stop, so that a measurement at stop is never out of its interval.
+# stop, so that a measurement at stop is never out of its interval. The
+# step returned is the longest that the window allows; a shorter output
+# edge shortens it (char::characterise).
 proc char::window {grid slew load} {
     set delay [dict get $grid fo4_delay]
     set fo4_load [dict get $grid fo4_load]

@@ -208,7 +208,8 @@ proc char::flop_instances {roles session} {
 # ------------------------------------------------------------ sources
 # PWL points of each input of an instance. Prep step k starts at k*pp
 # with a ramp of rq. An event's ramp, r_<pin>, is centred on its time.
-# Times are ngspice expressions of the point's parameters.
+# Times are ngspice expressions of the point's parameters, and every ramp
+# is written in edge_steps segments.
 proc char::flop_sources {roles instance vdd} {
     set name [dict get $instance name]
     set pins [list [dict get $roles clock] [dict get $roles data] [dict get $roles clear]]
@@ -230,8 +231,8 @@ proc char::flop_sources {roles instance vdd} {
                 continue
             }
             set new [dict get $step $pin]
-            lappend points "{$k*pp}" [num [expr {$level * $vdd}]] \
-                "{$k*pp+rq}" [num [expr {$new * $vdd}]]
+            lappend points {*}[ramp_points "$k*pp" rq [num [expr {$level * $vdd}]] \
+                                    [num [expr {$new * $vdd}]]]
             set level $new
         }
         foreach event [dict get $instance events] {
@@ -251,8 +252,8 @@ proc char::flop_sources {roles instance vdd} {
             } elseif {$sign < 0} {
                 append centre "-tx_$name"
             }
-            lappend points "{$centre-r_$node/2}" [num [expr {$level * $vdd}]] \
-                "{$centre+r_$node/2}" [num [expr {$new * $vdd}]]
+            lappend points {*}[ramp_points "$centre-r_$node/2" r_$node \
+                                    [num [expr {$level * $vdd}]] [num [expr {$new * $vdd}]]]
             set level $new
         }
         lappend lines "v${node}_$name ${node}_$name 0 pwl([join $points { }])"
@@ -443,7 +444,8 @@ proc char::flop_head {title config corner netlist} {
         ".param vdd=[dict get $corner vdd]"]
 }
 
-# Parameters, instances, loads and supplies of a session
+# Parameters, instances, loads and supplies of a session. An instance
+# with a load (fF) of its own takes it in place of the point's cl.
 proc char::flop_circuit {roles cell ports instances vdd} {
     set lines [list ".param pp=1e-6 rq=1e-9 t0=1e-6 ww=1e-6 cl=1e-15"]
     foreach pin [list [dict get $roles clock] [dict get $roles data] [dict get $roles clear]] {
@@ -454,20 +456,53 @@ proc char::flop_circuit {roles cell ports instances vdd} {
         set name [dict get $instance name]
         lappend lines ".param tx_$name=0" "vpwr_$name vpwr_$name 0 {vdd}"
         lappend lines {*}[flop_sources $roles $instance $vdd]
-        lappend lines [flop_instance_line $cell $ports $name] "cl_$name ${output}_$name 0 {cl}"
+        set load "{cl}"
+        if {[dict exists $instance load]} {
+            set load [num [expr {[dict get $instance load] * 1e-15}]]
+        }
+        lappend lines [flop_instance_line $cell $ports $name] "cl_$name ${output}_$name 0 $load"
     }
     return $lines
 }
 
-# The point's parameters and the transient that covers it
-proc char::flop_point_lines {params stop window} {
+# The point's parameters and the transient that covers it, at step
+proc char::flop_point_lines {params stop step} {
     set lines {}
     dict for {name value} $params {
         lappend lines "alterparam $name = [num $value]"
     }
-    set step [expr {$window / $char::window_steps}]
     lappend lines "reset" "tran [num $step] [num [expr {$stop + 2 * $step}]] 0 [num $step]"
     return $lines
+}
+
+# The maximum step of a window: a share of the window, no longer than
+# flop_edge_steps over the output edge that the calibration gives for the load
+proc char::flop_step {calibration grid window load} {
+    return [edge_step [expr {$window / $char::window_steps}] [flop_edge $calibration $grid $load] \
+                $char::flop_edge_steps]
+}
+
+# The shortest output edge at a load, from the calibration's edges at the
+# lightest load and the FO4 load, each a straight line in the load
+proc char::flop_edge {calibration grid load} {
+    set light [lindex [dict get $grid loads] 0]
+    set fo4 [dict get $grid fo4_load]
+    if {$fo4 <= $light} {
+        error "char: the FO4 load [num $fo4] fF is not above the lightest load [num $light] fF"
+    }
+    set edge ""
+    foreach what {rise fall clear} {
+        set a [dict get $calibration edges $what light]
+        set b [dict get $calibration edges $what fo4]
+        set found [expr {max($a, $a + ($b - $a) * ($load - $light) / ($fo4 - $light))}]
+        if {$b < $a} {
+            set found $b
+        }
+        if {$edge eq "" || $found < $edge} {
+            set edge $found
+        }
+    }
+    return $edge
 }
 
 # ------------------------------------------------------------ calibration
@@ -506,20 +541,32 @@ proc char::flop_calibration_prep {roles} {
     return $prep
 }
 
-proc char::flop_calibration_deck {config corner netlist cell ports roles grid} {
+# The calibration's spacing of steps
+proc char::flop_calibration_spacing {grid} {
+    return [expr {$char::calibration_spacing * [dict get $grid fo4_delay]}]
+}
+
+# One transient of two copies of the flop, c at the FO4 load and l at the
+# lightest load of the grid, at the given maximum step
+proc char::flop_calibration_deck {config corner netlist cell ports roles grid max_step} {
     set vdd [dict get $corner vdd]
-    set spacing [expr {$char::calibration_spacing * [dict get $grid fo4_delay]}]
+    set spacing [flop_calibration_spacing $grid]
     set slews [dict get $grid slews]
     set quick [flop_ramp [lindex $slews [expr {[llength $slews] / 2}]]]
-    set instance [flop_instance c [flop_calibration_prep $roles] {} 0 0 {0 0}]
+    set prep [flop_calibration_prep $roles]
+    set instances [list [flop_instance c $prep {} 0 0 {0 0}] \
+                       [dict merge [flop_instance l $prep {} 0 0 {0 0}] \
+                            [dict create load [lindex [dict get $grid loads] 0]]]]
     set lines [flop_head "flop calibration of $cell, [dict get $corner name]" $config $corner $netlist]
-    lappend lines {*}[flop_circuit $roles $cell $ports [list $instance] $vdd]
+    lappend lines {*}[flop_circuit $roles $cell $ports $instances $vdd]
     lappend lines ".control"
     set count [llength $char::calibration_steps]
     lappend lines {*}[flop_point_lines [dict create pp $spacing rq $quick \
-        cl [expr {[dict get $grid fo4_load] * 1e-15}]] [expr {$count * $spacing}] [expr {$spacing / 2}]]
+        cl [expr {[dict get $grid fo4_load] * 1e-15}]] [expr {$count * $spacing}] $max_step]
 
     set half [num [expr {$vdd * $char::delay_threshold}]]
+    set slew_low [num [expr {$vdd * $char::slew_low}]]
+    set slew_high [num [expr {$vdd * $char::slew_high}]]
     set q v([string tolower [dict get $roles output]]_c)
     set clock v([string tolower [dict get $roles clock]]_c)
     set clear v([string tolower [dict get $roles clear]]_c)
@@ -539,6 +586,16 @@ proc char::flop_calibration_deck {config corner netlist cell ports roles grid} {
             "meas tran s_$what trig $trigger targ $q val=$mark td=$from $edge=1" \
             "meas tran v_$what find $q at=[num [expr {($step + 1) * $spacing * 0.999}]]"
         lappend names d_$what s_$what v_$what
+        # the output's 20 to 80 % edge at both loads
+        foreach copy {c l} {
+            set node v([string tolower [dict get $roles output]]_$copy)
+            lassign [expr {$edge eq "rise" ? [list $slew_low $slew_high] : [list $slew_high $slew_low]}] \
+                first last
+            lappend measures "let t_${what}_$copy = -1" \
+                "meas tran t_${what}_$copy trig $node val=$first td=$from $edge=1\
+                 targ $node val=$last td=$from $edge=1"
+            lappend names t_${what}_$copy
+        }
     }
     # charge of each input over its step, less its standing current
     foreach {step pin what} [list 2 data data_rise 5 data data_fall 3 clock clock_rise \
@@ -558,13 +615,43 @@ proc char::flop_calibration_deck {config corner netlist cell ports roles grid} {
     return [join $lines \n]\n
 }
 
+# The first run takes a share of half the spacing as its step; while the
+# output edges that it gives are shorter than flop_edge_steps of that
+# step, the run is repeated at a step planned from them.
 proc char::flop_calibrate {config corner netlist cell roles grid folder} {
     set vdd [dict get $corner vdd]
     set ports [dict get [read_netlist $netlist $cell] ports]
-    set values [flop_output [run_ngspice $folder \
-        [flop_calibration_deck $config $corner $netlist $cell $ports $roles $grid]]]
+    set limit [expr {[flop_calibration_spacing $grid] / 2 / $char::window_steps}]
+    set step [edge_step $limit ""]
+    for {set run 1} {1} {incr run} {
+        set where [expr {$run == 1 ? $folder : [file join $folder run$run]}]
+        set values [flop_output [run_ngspice $where \
+            [flop_calibration_deck $config $corner $netlist $cell $ports $roles $grid $step]]]
+        set edges {}
+        set shortest ""
+        foreach what {rise fall clear} {
+            foreach copy {c l} key {fo4 light} {
+                set edge [flop_value $values t_${what}_$copy]
+                if {$edge <= 0} {
+                    error "char: $cell calibration: the output never completes its $what edge\
+                        at the [expr {$copy eq "c" ? "FO4" : "lightest"}] load"
+                }
+                dict set edges $what $key $edge
+                if {$shortest eq "" || $edge < $shortest} {
+                    set shortest $edge
+                }
+            }
+        }
+        if {[step_fits $step $shortest $char::flop_edge_steps]} {
+            break
+        }
+        if {$run >= $char::step_runs} {
+            check_step $step $shortest "$cell calibration, after $run runs" $char::flop_edge_steps
+        }
+        set step [edge_step $limit $shortest $char::flop_edge_steps]
+    }
     set spacing [flop_value $values spacing]
-    set figures [dict create spacing $spacing]
+    set figures [dict create spacing $spacing edges $edges step $step]
     set settle 0.0
     foreach {what rail} [list rise $vdd fall 0 clear 0] {
         set delay [flop_value $values d_$what]
@@ -624,6 +711,72 @@ proc char::flop_prep_count {instances} {
 }
 
 # ------------------------------------------------------------ delay grids
+# The control lines of one grid point of a delay session at step
+proc char::flop_delay_lines {roles grid calibration session instances vdd quick prep i j ramp window step} {
+    set loads [dict get $grid loads]
+    set load [lindex $loads $j]
+    set pin [dict get $roles [expr {$session eq "clkq" ? "clock" : "clear"}]]
+    set node [string tolower $pin]
+    set output [string tolower [dict get $roles output]]
+    set half [num [expr {$vdd * $char::delay_threshold}]]
+    set low  [num [expr {$vdd * $char::slew_low}]]
+    set high [num [expr {$vdd * $char::slew_high}]]
+    set edges [expr {$session eq "clkq" ? 3 : 1}]
+    set spacing [flop_spacing $calibration $grid $quick $load]
+    set t0 [expr {($prep + 1) * $spacing}]
+    set params [dict create pp $spacing rq $quick t0 $t0 ww $window cl [expr {$load * 1e-15}]]
+    foreach other [list clock data clear] {
+        dict set params r_[string tolower [dict get $roles $other]] $quick
+    }
+    dict set params r_$node $ramp
+    set stop [expr {$t0 + $edges * $window}]
+    set lines [flop_point_lines $params $stop $step]
+    set names {}
+    foreach instance $instances {
+        set name [dict get $instance name]
+        set q [dict get $instance expect]
+        set out_dir [expr {$q ? "rise" : "fall"}]
+        set in_dir [expr {$session eq "clkq" || [dict get $roles clear_active] ? "rise" : "fall"}]
+        set tag p${i}_${j}_$name
+        # edge 1 switches the output; clkq adds a quiet fall and rise
+        # standing currents are read a twentieth of a window away
+        # from the edges, where the supply current is leakage alone
+        for {set k 1} {$k <= $edges} {incr k} {
+            set from [num [expr {$t0 + ($k - 1) * $window - $ramp / 2}]]
+            set to [num [expr {$t0 + $k * $window - $ramp / 2}]]
+            set before [num [expr {$t0 + ($k - 1) * $window - $ramp / 2 - $window / 20}]]
+            set after [num [expr {$t0 + $k * $window - $ramp / 2 - $window / 20}]]
+            lappend lines \
+                "meas tran ${tag}_e$k integ i(vpwr_$name) from=$from to=$to" \
+                "meas tran ${tag}_q$k integ i(v${node}_$name) from=$from to=$to" \
+                "meas tran ${tag}_b$k find i(vpwr_$name) at=$before" \
+                "meas tran ${tag}_a$k find i(vpwr_$name) at=$after" \
+                "meas tran ${tag}_v$k find v(${output}_$name) at=$to"
+            lappend names ${tag}_e$k ${tag}_q$k ${tag}_b$k ${tag}_a$k ${tag}_v$k
+        }
+        set from [num [expr {$t0 - $ramp / 2}]]
+        lappend lines "meas tran ${tag}_v0 find v(${output}_$name) at=[num [expr {$t0 - $ramp / 2 - $window / 20}]]"
+        lappend names ${tag}_v0
+        lappend lines "let ${tag}_d = -1" "let ${tag}_s = -1" \
+            "meas tran ${tag}_d trig v(${node}_$name) val=$half td=$from $in_dir=1\
+             targ v(${output}_$name) val=$half td=$from $out_dir=1"
+        if {$out_dir eq "rise"} {
+            lappend lines "meas tran ${tag}_s trig v(${output}_$name) val=$low td=$from rise=1\
+                           targ v(${output}_$name) val=$high td=$from rise=1"
+        } else {
+            lappend lines "meas tran ${tag}_s trig v(${output}_$name) val=$high td=$from fall=1\
+                           targ v(${output}_$name) val=$low td=$from fall=1"
+        }
+        lappend names ${tag}_d ${tag}_s
+    }
+    foreach name $names {
+        lappend lines "echo \"KISMA $name \$&$name\""
+    }
+    lappend lines "destroy all"
+    return $lines
+}
+
+# ------------------------------------------------------------ delay runs
 # clkq: each instance's clock rises at t0 and switches the output, falls
 # at t0 + ww and rises again at t0 + 2 ww with the data unchanged.
 # resetq: the clear is asserted at t0. One transient per grid point.
@@ -633,79 +786,63 @@ proc char::flop_delays {config corner netlist cell ports roles grid calibration 
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
     set quick [flop_ramp [lindex $slews [expr {[llength $slews] / 2}]]]
-    set pin [dict get $roles [expr {$session eq "clkq" ? "clock" : "clear"}]]
-    set node [string tolower $pin]
-    set output [string tolower [dict get $roles output]]
-    set half [num [expr {$vdd * $char::delay_threshold}]]
-    set low  [num [expr {$vdd * $char::slew_low}]]
-    set high [num [expr {$vdd * $char::slew_high}]]
     set edges [expr {$session eq "clkq" ? 3 : 1}]
     set prep [flop_prep_count $instances]
 
-    set lines [flop_head "flop $session of $cell, [dict get $corner name]" $config $corner $netlist]
-    lappend lines {*}[flop_circuit $roles $cell $ports $instances $vdd] ".control"
+    # each point first takes the step that the calibration's edges give
     set points {}
+    set steps {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
         set ramp [flop_ramp [lindex $slews $i]]
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
-            set spacing [flop_spacing $calibration $grid $quick $load]
             set window [flop_window $calibration $grid $ramp $load]
-            set t0 [expr {($prep + 1) * $spacing}]
-            set params [dict create pp $spacing rq $quick t0 $t0 ww $window \
-                            cl [expr {$load * 1e-15}]]
-            foreach other [list clock data clear] {
-                dict set params r_[string tolower [dict get $roles $other]] $quick
-            }
-            dict set params r_$node $ramp
-            set stop [expr {$t0 + $edges * $window}]
-            lappend lines {*}[flop_point_lines $params $stop $window]
-            set names {}
-            foreach instance $instances {
-                set name [dict get $instance name]
-                set q [dict get $instance expect]
-                set out_dir [expr {$q ? "rise" : "fall"}]
-                set in_dir [expr {$session eq "clkq" || [dict get $roles clear_active] ? "rise" : "fall"}]
-                set tag p${i}_${j}_$name
-                # edge 1 switches the output; clkq adds a quiet fall and rise
-                # standing currents are read a twentieth of a window away
-                # from the edges, where the supply current is leakage alone
-                for {set k 1} {$k <= $edges} {incr k} {
-                    set from [num [expr {$t0 + ($k - 1) * $window - $ramp / 2}]]
-                    set to [num [expr {$t0 + $k * $window - $ramp / 2}]]
-                    set before [num [expr {$t0 + ($k - 1) * $window - $ramp / 2 - $window / 20}]]
-                    set after [num [expr {$t0 + $k * $window - $ramp / 2 - $window / 20}]]
-                    lappend lines \
-                        "meas tran ${tag}_e$k integ i(vpwr_$name) from=$from to=$to" \
-                        "meas tran ${tag}_q$k integ i(v${node}_$name) from=$from to=$to" \
-                        "meas tran ${tag}_b$k find i(vpwr_$name) at=$before" \
-                        "meas tran ${tag}_a$k find i(vpwr_$name) at=$after" \
-                        "meas tran ${tag}_v$k find v(${output}_$name) at=$to"
-                    lappend names ${tag}_e$k ${tag}_q$k ${tag}_b$k ${tag}_a$k ${tag}_v$k
-                }
-                set from [num [expr {$t0 - $ramp / 2}]]
-                lappend lines "meas tran ${tag}_v0 find v(${output}_$name) at=[num [expr {$t0 - $ramp / 2 - $window / 20}]]"
-                lappend names ${tag}_v0
-                lappend lines "let ${tag}_d = -1" "let ${tag}_s = -1" \
-                    "meas tran ${tag}_d trig v(${node}_$name) val=$half td=$from $in_dir=1\
-                     targ v(${output}_$name) val=$half td=$from $out_dir=1"
-                if {$out_dir eq "rise"} {
-                    lappend lines "meas tran ${tag}_s trig v(${output}_$name) val=$low td=$from rise=1\
-                                   targ v(${output}_$name) val=$high td=$from rise=1"
-                } else {
-                    lappend lines "meas tran ${tag}_s trig v(${output}_$name) val=$high td=$from fall=1\
-                                   targ v(${output}_$name) val=$low td=$from fall=1"
-                }
-                lappend names ${tag}_d ${tag}_s
-            }
-            foreach name $names {
-                lappend lines "echo \"KISMA $name \$&$name\""
-            }
-            lappend lines "destroy all"
             lappend points [list $i $j $ramp $window]
+            dict set steps "$i $j" [flop_step $calibration $grid $window $load]
         }
     }
-    set values [flop_run $folder $lines]
+
+    # A point whose measured output edge is shorter than flop_edge_steps of
+    # its step runs again, at a step planned from that edge
+    set values {}
+    for {set run 1} {1} {incr run} {
+        set lines [flop_head "flop $session of $cell, [dict get $corner name]" $config $corner $netlist]
+        lappend lines {*}[flop_circuit $roles $cell $ports $instances $vdd] ".control"
+        foreach point $points {
+            lassign $point i j ramp window
+            if {[dict exists $steps "$i $j"]} {
+                lappend lines {*}[flop_delay_lines $roles $grid $calibration $session $instances \
+                                      $vdd $quick $prep $i $j $ramp $window [dict get $steps "$i $j"]]
+            }
+        }
+        set where [expr {$run == 1 ? $folder : [file join $folder run$run]}]
+        set values [dict merge $values [flop_run $where $lines]]
+        set again {}
+        dict for {key step} $steps {
+            lassign $key i j
+            set shortest ""
+            foreach instance $instances {
+                set edge [flop_value $values p${i}_${j}_[dict get $instance name]_s]
+                if {$edge > 0 && ($shortest eq "" || $edge < $shortest)} {
+                    set shortest $edge
+                }
+            }
+            if {$shortest eq "" || [step_fits $step $shortest $char::flop_edge_steps]} {
+                continue
+            }
+            if {$run >= $char::step_runs} {
+                check_step $step $shortest "$cell $session, slew [num [lindex $slews $i]] s,\
+                    load [lindex $loads $j] fF, after $run runs" $char::flop_edge_steps
+            }
+            set window [lindex [lindex $points [expr {$i * [llength $loads] + $j}]] 3]
+            dict set again $key [edge_step [expr {$window / $char::window_steps}] $shortest \
+                                     $char::flop_edge_steps]
+        }
+        if {[dict size $again] == 0} {
+            break
+        }
+        set steps $again
+    }
 
     # tables per instance: delay, transition, energy; charges at each point
     set tables {}
@@ -761,7 +898,7 @@ proc char::flop_probe {context names reference} {
     foreach name $names {
         lappend lines "alterparam tx_$name = \$&x_$name"
     }
-    lappend lines {*}[flop_point_lines $params $stop $window]
+    lappend lines {*}[flop_point_lines $params $stop $step]
     set band [num [expr {$char::standing * $vdd}]]
     set top [num [expr {(1 - $char::standing) * $vdd}]]
     foreach name $names {
@@ -872,7 +1009,8 @@ proc char::flop_constraints {config corner netlist cell ports roles grid calibra
             dict set params r_[string tolower $related] $r_related
             dict set params r_[string tolower $constrained] $r_constrained
         }
-        set context [dict create params $params stop $stop window $window t0 $t0 watch $watch \
+        set step [flop_step $calibration $grid $window $light]
+        set context [dict create params $params stop $stop window $window step $step t0 $t0 watch $watch \
                          instances $by_name vdd $vdd \
                          half [num [expr {$vdd * $char::delay_threshold}]] \
                          output [string tolower [dict get $roles output]]]

@@ -21,6 +21,10 @@ proc char::calibrate {config corner netlist folder} {
         dict set figures $name $figure
     }
     set window [value $results stop2 "no FO4 window"]
+    set step [value $results step2 "no FO4 time step"]
+    foreach edge {rise fall} {
+        check_step $step [dict get $figures transition_$edge] "FO4 calibration, $edge"
+    }
     check_settled [value $results end_r "no end value"] $vdd $vdd "FO4 rising output"
     check_settled [value $results end_f "no end value"] 0 $vdd "FO4 falling output"
 
@@ -34,6 +38,67 @@ proc char::calibrate {config corner netlist folder} {
     }
     dict set figures window $window
     return $figures
+}
+
+# The first run takes the step of each point's window. A point whose
+# output edges are shorter than edge_steps of those steps runs again at a
+# step planned from the edges it gave, until every point's step fits the
+# edges of its last run. Returns the results with each rerun point's
+# values replaced.
+proc char::refine {config corner netlist cell ports outputs grid folder plan results} {
+    set used {}
+    set where {}
+    foreach arc [dict get $plan arcs] {
+        foreach point [dict get $arc points] {
+            dict set used [dict get $point name] [dict get $point step]
+            dict set where [dict get $point name] \
+                "$cell [dict get $arc input] to [dict get $arc output] at slew\
+                 [num [dict get $point slew]] s, load [dict get $point load] fF"
+        }
+    }
+    for {set run 1} {1} {incr run} {
+        set again {}
+        dict for {name step} $used {
+            # an edge that was not measured is left to the checks that
+            # follow, which say what the output failed to do
+            set edge ""
+            foreach edge_index {1 2} {
+                if {[dict exists [dict get $results values] ${name}_s$edge_index]} {
+                    set found [dict get $results values ${name}_s$edge_index]
+                    if {$found > 0 && ($edge eq "" || $found < $edge)} {
+                        set edge $found
+                    }
+                }
+            }
+            if {$edge ne "" && ![step_fits $step $edge]} {
+                if {$run >= $char::step_runs} {
+                    check_step $step $edge "[dict get $where $name], after $run runs"
+                }
+                dict set again $name [edge_step [expr {$step / $char::step_scale}] $edge]
+            }
+        }
+        if {[dict size $again] == 0} {
+            return $results
+        }
+        lassign [cell_deck $config $corner $netlist $cell $ports $outputs $grid $again] deck
+        set more [parse_output [run_ngspice [file join $folder run[expr {$run + 1}]] $deck]]
+        set results [merge_results $results $more [dict keys $again]]
+        set used [dict merge $used $again]
+    }
+}
+
+# Results with the values and failures of the named points taken from more
+proc char::merge_results {results more names} {
+    set values [dict get $results values]
+    set failed [dict get $results failed]
+    foreach name $names {
+        foreach key [dict keys $values ${name}_*] {
+            dict unset values $key
+        }
+        set failed [lsearch -all -inline -not -glob $failed ${name}_*]
+    }
+    return [dict create values [dict merge $values [dict get $more values]] \
+                failed [concat $failed [dict get $more failed]]]
 }
 
 proc char::check_settled {value rail vdd what} {
@@ -78,6 +143,8 @@ proc char::characterise {config corner netlist cell outputs grid folder} {
     set ports [dict get [read_netlist $netlist $cell] ports]
     lassign [cell_deck $config $corner $netlist $cell $ports $outputs $grid] deck plan
     set results [parse_output [run_ngspice $folder $deck]]
+    set results [refine $config $corner $netlist $cell $ports $outputs $grid $folder \
+                     $plan $results]
 
     set leakage {}
     set floored {}

@@ -365,6 +365,88 @@ test command-1.2 {cell without a netlist exits 1} -setup {
     removeDirectory build_empty
 } -result {1 1}
 
+# ------------------------------------------------------------ time steps
+test ramp-1.1 {a ramp of numbers: edge_steps segments, equal steps} -body {
+    set points [char::ramp_points t0 tr 0 0.4]
+    list [llength $points] [lrange $points 0 3] [lrange $points end-1 end]
+} -result [list [expr {2 * ($char::edge_steps + 1)}] [list {{t0}} 0 "{t0+tr*1/$char::edge_steps}" \
+               [char::num [expr {0.4 / $char::edge_steps}]]] {{{t0+tr}} 0.4}]
+
+test ramp-1.2 {a ramp between parameters keeps them as expressions} -body {
+    lrange [char::ramp_points t1 tr p_a_1 p_a_0] 2 3
+} -result [list "{t1+tr*1/$char::edge_steps}" "{p_a_1+(p_a_0-p_a_1)*1/$char::edge_steps}"]
+
+test step-1.1 {no edge: the limit as it is} -body {
+    expr {[char::edge_step 1e-06 ""] == 1e-06}
+} -result 1
+
+test step-1.2 {an edge shorter than the limit allows sets the step} -body {
+    expr {[char::edge_step 1e-06 2e-06] == 2e-06 / ($char::edge_steps * $char::step_margin)}
+} -result 1
+
+test step-1.3 {an edge that is no length} -body {
+    char::edge_step 1e-06 0
+} -returnCodes error -result {char: an output edge of '0' s gives no time step}
+
+test step-1.4 {a garbled edge} -body {
+    char::edge_step 1e-06 2e-O6
+} -returnCodes error -result {char: an output edge of '2e-O6' s gives no time step}
+
+test step-1.5 {a step of the bound fits; one just past it does not} -body {
+    set bound [expr {1e-06 / $char::edge_steps}]
+    list [char::step_fits $bound 1e-06] [char::step_fits [expr {$bound * 1.00001}] 1e-06]
+} -result {1 0}
+
+test step-1.6 {a step past the bound stops the run with what it measured} -body {
+    char::check_step 1e-07 1e-06 "case"
+} -returnCodes error -match glob -result {char: case: the time step of 1e-07 s is longer than the 1e-06 s edge*}
+
+test step-1.7 {a rerun point's values and failures replace its own alone} -body {
+    set old {values {a0_0_0_d1 1 a0_0_0_s1 2 a0_0_1_d1 3} failed {a0_0_0_e1 a0_0_1_e1}}
+    set new {values {a0_0_0_d1 4} failed {a0_0_0_v1}}
+    set merged [char::merge_results $old $new {a0_0_0}]
+    list [dict get $merged values] [lsort [dict get $merged failed]]
+} -result {{a0_0_1_d1 3 a0_0_0_d1 4} {a0_0_0_v1 a0_0_1_e1}}
+
+# A NAND2 at a light load: the window's step is far longer than the
+# output edge over edge_steps, so the point runs a second time
+test step-2.1 {a short output edge runs its point again at a step that fits} -setup {
+    set folder [makeDirectory refine_run]
+} -body {
+    in_root {
+        set config [char::load_config signoff/kisma.toml]
+        set corner [char::corner $config tt_025C_0v40]
+        set grid {slews {6.27e-08} loads {1.9} fo4_delay 8e-07 fo4_load 15.2}
+        set figures [char::characterise $config $corner [case nand2.spice] test_nand2 \
+                         {Y "!(A&B)"} $grid $folder]
+    }
+    set lines [split [read [set f [open [file join $folder run2 deck.sp]]]] \n]
+    close $f
+    set step [lindex [lsearch -inline $lines "tran *"] 1]
+    set edge [dict get [lindex [dict get $figures arcs] 0] tables fall transition 6.27e-08 1.9]
+    list [file exists [file join $folder run3]] [char::step_fits $step $edge]
+} -cleanup {
+    removeDirectory refine_run
+} -result {0 1}
+
+# With every step doubled, no rerun can fit the edge, and the run stops
+test step-2.2 {a point whose step never fits its edge stops the characteriser} -setup {
+    set folder [makeDirectory refine_never]
+    set scale $char::step_scale
+    set char::step_scale 2.0
+} -body {
+    in_root {
+        set config [char::load_config signoff/kisma.toml]
+        set corner [char::corner $config tt_025C_0v40]
+        set grid {slews {6.27e-08} loads {1.9} fo4_delay 8e-07 fo4_load 15.2}
+        char::characterise $config $corner [case nand2.spice] test_nand2 {Y "!(A&B)"} \
+            $grid $folder
+    }
+} -cleanup {
+    set char::step_scale $scale
+    removeDirectory refine_never
+} -returnCodes error -match glob -result "*load 1.9 fF, after $char::step_runs runs: the time step*"
+
 # ------------------------------------------------------------ simulation
 # One real session on a one-point grid: the output is held back by 1 nF
 # and must be reported as never crossing, not as a zero or a guess.

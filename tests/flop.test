@@ -99,17 +99,104 @@ test instances-1.4 {unknown session} -body {
     char::flop_instances [char::flop_roles kisma__dfrlc_1] skew
 } -returnCodes error -match glob -result {*unknown flop session 'skew'*}
 
-test sources-1.1 {a setup search moves the data edge by tx before t0} -body {
+test sources-1.1 {a setup search moves the data edge by tx before t0, in edge_steps segments} -body {
     set roles [char::flop_roles kisma__dfrlc_1]
     set instance [lindex [char::flop_instances $roles setup] 0]
-    lsearch -inline [char::flop_sources $roles $instance 0.4] vd_*
-} -result {vd_rise d_rise 0 pwl(0 0 {t0-tx_rise-r_d/2} 0 {t0-tx_rise+r_d/2} 0.4)}
+    set line [lsearch -inline [char::flop_sources $roles $instance 0.4] vd_*]
+    regexp {^vd_rise d_rise 0 pwl\((.*)\)$} $line -> points
+    list [lrange $points 0 5] [lrange $points end-1 end] [llength $points]
+} -result [list [list 0 0 t0-tx_rise-r_d/2 0 "t0-tx_rise-r_d/2+r_d*1/$char::edge_steps" \
+               [char::num [expr {0.4 / $char::edge_steps}]]] {t0-tx_rise-r_d/2+r_d 0.4} \
+               [expr {2 * ($char::edge_steps + 2)}]]
 
 test sources-1.2 {an event to the level a pin already has} -body {
     set roles [char::flop_roles kisma__dfrlc_1]
     set instance [char::flop_instance bad [list {CLK 0 D 0 RESET_B 1}] {{D 0 0 0}} 0 1 {0 0}]
     char::flop_sources $roles $instance 0.4
 } -returnCodes error -match glob -result {*moves D to 0, where it already is}
+
+# ------------------------------------------------------------ time steps
+proc edges {rise fall clear} {
+    dict create edges [dict create rise $rise fall $fall clear $clear]
+}
+set step_grid {slews {6.27e-08 5.01e-07} loads {1.9 15.2 121.6} fo4_delay 8.125e-07 fo4_load 15.2}
+
+test edge-1.1 {the lightest and the FO4 load take the calibration's edges} -body {
+    set calibration [edges {light 1e-06 fo4 4e-06} {light 8e-07 fo4 1.6e-06} {light 9e-07 fo4 1.7e-06}]
+    list [format %.4g [char::flop_edge $calibration $step_grid 1.9]] \
+        [format %.4g [char::flop_edge $calibration $step_grid 15.2]]
+} -result {8e-07 1.6e-06}
+
+test edge-1.2 {past the FO4 load each edge follows its line, and the shortest is taken} -body {
+    # rise is the shortest at the lightest load and fall grows slower; 121.6 fF
+    # is nine times the span from 1.9 to 15.2 fF past 1.9 fF, so fall reaches
+    # 0.8 + 9 * 0.8 = 8 us and rise 0.7 + 9 * 2 = 18.7 us
+    set calibration [edges {light 7e-07 fo4 2.7e-06} {light 8e-07 fo4 1.6e-06} {light 9e-07 fo4 9e-06}]
+    format %.4g [char::flop_edge $calibration $step_grid 121.6]
+} -result 8e-06
+
+test edge-1.3 {the same with the edges in the other order} -body {
+    set calibration [edges {light 8e-07 fo4 1.6e-06} {light 7e-07 fo4 2.7e-06} {light 9e-07 fo4 9e-06}]
+    format %.4g [char::flop_edge $calibration $step_grid 121.6]
+} -result 8e-06
+
+test edge-1.4 {an edge that shortens with the load takes its FO4 value at every load} -body {
+    set calibration [edges {light 9e-07 fo4 6e-07} {light 8e-07 fo4 1.6e-06} {light 9e-07 fo4 1.7e-06}]
+    format %.4g [char::flop_edge $calibration $step_grid 1.9]
+} -result 6e-07
+
+test edge-1.5 {an FO4 load that is not above the lightest} -body {
+    char::flop_edge [edges {light 1 fo4 1} {light 1 fo4 1} {light 1 fo4 1}] \
+        {slews {1e-07} loads {15.2} fo4_delay 8e-07 fo4_load 15.2} 15.2
+} -returnCodes error -match glob -result {*is not above the lightest load*}
+
+# One real CLK to Q point of the extracted flop at tt, whose calibration
+# claims edges ten times longer than they are: the point's first step is
+# too long for the edge it measures, so it runs again
+proc step_session {folder edge_factor} {
+    set calibration [read_dict [case calibrate.tcl]]
+    dict for {what pair} [dict get $calibration edges] {
+        dict for {key value} $pair {
+            dict set calibration edges $what $key [expr {$value * $edge_factor}]
+        }
+    }
+    in_root {
+        set config [char::load_config signoff/kisma.toml]
+        set corner [char::corner $config tt_025C_0v40]
+        set netlist [file join build extracted kisma__dfrlc_1.spice]
+        set grid {slews {6.27e-08} loads {1.9} fo4_delay 8.125e-07 fo4_load 15.2}
+        char::flop_session $config $corner $netlist kisma__dfrlc_1 \
+            [char::flop_roles kisma__dfrlc_1] $grid $calibration clkq $folder
+    }
+}
+
+proc read_dict {path} {
+    char::read_dict $path "case"
+}
+
+test flopstep-1.1 {a point whose edge is shorter than the calibration gave runs again and fits} -setup {
+    set folder [makeDirectory flop_refine]
+} -body {
+    set figures [step_session $folder 10]
+    set edge [dict get $figures tables f transition 6.27e-08 1.9]
+    set lines [split [read [set f [open [file join $folder run2 deck.sp]]]] \n]
+    close $f
+    set step [lindex [lsearch -inline $lines "tran *"] 1]
+    list [file exists [file join $folder run3]] [char::step_fits $step $edge $char::flop_edge_steps]
+} -cleanup {
+    removeDirectory flop_refine
+} -result {0 1}
+
+test flopstep-1.2 {a point whose step never fits its edge stops the session} -setup {
+    set folder [makeDirectory flop_never]
+    set scale $char::step_scale
+    set char::step_scale 2.0
+} -body {
+    step_session $folder 1
+} -cleanup {
+    set char::step_scale $scale
+    removeDirectory flop_never
+} -returnCodes error -match glob -result "*clkq, slew 6.27e-08 s, load 1.9 fF, after $char::step_runs runs: the time step*"
 
 # ------------------------------------------------------------ leakage states
 test states-1.1 {twelve states, the output 0 under the clear} -body {

@@ -68,21 +68,12 @@ def check(tmp_path_factory, kind, name, absolute):
                 f"re-simulated, {error:+.2%}, outside {resim.LIMIT:.0%}")
 
 
-@pytest.mark.parametrize("name", [
-    "cell_rise", "rise_transition",
-    pytest.param("cell_fall", marks=pytest.mark.miss("lib:time_step")),
-    pytest.param("fall_transition", marks=pytest.mark.miss("lib:time_step")),
-])
+@pytest.mark.parametrize("name", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"])
 def test_nor3_ss_first_entry(tmp_path_factory, name):
     check(tmp_path_factory, "arc", name, resim.ABSOLUTE_NS)
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("D_rise", marks=pytest.mark.miss("lib:time_step")),
-    pytest.param("D_fall", marks=pytest.mark.miss("lib:time_step")),
-    pytest.param("RESET_B_rise", marks=pytest.mark.miss("lib:time_step")),
-    "RESET_B_fall",
-])
+@pytest.mark.parametrize("name", ["D_rise", "D_fall", "RESET_B_rise", "RESET_B_fall"])
 def test_flop_pin_capacitance_tt(tmp_path_factory, name):
     check(tmp_path_factory, "caps", name, 0.0)
 

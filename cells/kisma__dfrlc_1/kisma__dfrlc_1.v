@@ -29,13 +29,13 @@ module kisma__dfrlc_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table; timing checks are the middle entries of its constraint tables, setup, hold, recovery and removal the larger of rise and fall.
     specify
-        (posedge CLK => (Q +: D)) = (6886.000, 5252.530);
-        (negedge RESET_B => (Q +: RESET_B)) = (6380.530, 6380.530);
-        $setuphold(posedge CLK, D, 1608.710, 750.734);
-        $recrem(posedge RESET_B, posedge CLK, 857.981, 321.743);
-        $width(posedge CLK, 2979.950);
-        $width(negedge CLK, 3516.190);
-        $width(negedge RESET_B, 4159.680);
+        (posedge CLK => (Q +: D)) = (6919.100, 5292.510);
+        (negedge RESET_B => (Q +: RESET_B)) = (6415.000, 6415.000);
+        $setuphold(posedge CLK, D, 1709.250, 747.797);
+        $recrem(posedge RESET_B, posedge CLK, 747.797, 320.484);
+        $width(posedge CLK, 2971.560);
+        $width(negedge CLK, 3505.700);
+        $width(negedge RESET_B, 4146.670);
     endspecify
 endmodule
 `endcelldefine

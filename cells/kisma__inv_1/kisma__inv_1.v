@@ -18,7 +18,7 @@ module kisma__inv_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table.
     specify
-        (A => Y) = (719.315, 594.605);
+        (A => Y) = (719.538, 594.986);
     endspecify
 endmodule
 `endcelldefine

@@ -20,9 +20,9 @@ module kisma__nand3_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table.
     specify
-        (A => Y) = (5386.180, 3888.440);
-        (B => Y) = (5525.720, 4020.960);
-        (C => Y) = (5636.130, 4088.780);
+        (A => Y) = (5386.470, 3888.600);
+        (B => Y) = (5526.060, 4021.140);
+        (C => Y) = (5636.440, 4089.170);
     endspecify
 endmodule
 `endcelldefine

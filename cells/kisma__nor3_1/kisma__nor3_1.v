@@ -20,9 +20,9 @@ module kisma__nor3_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table.
     specify
-        (A => Y) = (2348.390, 590.473);
-        (B => Y) = (2433.120, 595.492);
-        (C => Y) = (2480.870, 598.610);
+        (A => Y) = (2348.500, 591.076);
+        (B => Y) = (2433.240, 596.111);
+        (C => Y) = (2480.920, 599.226);
     endspecify
 endmodule
 `endcelldefine

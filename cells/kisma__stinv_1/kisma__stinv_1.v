@@ -18,7 +18,7 @@ module kisma__stinv_1 (
 
     // Delays are the typical Liberty's values at the FO4 point, the middle of each table.
     specify
-        (A => Y) = (2197.170, 3070.550);
+        (A => Y) = (2197.580, 3070.820);
     endspecify
 endmodule
 `endcelldefine
