@@ -1006,6 +1006,61 @@ transition thresholds, stops the characteriser with the cell, the pin, the
 grid point and the edge in the message. No table entry is ever filled in
 for such a run.
 
+Every measuring transient takes its maximum time step from the edges that
+it measures. Each input ramp is written as 20 straight segments, whose
+corners the simulator must land on, so no step inside a ramp is longer
+than a twentieth of it. A combinational point first runs at a thousandth
+of its window. Where its output edge (20 to 80 %) then spans fewer than 20
+of those steps, the point runs again at a step of the edge over 25, and a
+point whose step still does not fit after three runs stops the
+characteriser. The flop's transients take 10 steps over Q's edge (section
+6.6).
+
+``tests/test_char_step.py`` runs one point of each kind of transient
+twice, at its own step and with every maximum step halved. The point is
+the first slew and load of the grid, where the edges are shortest against
+the window. The table gives the largest move of each kind, from the test
+at commit 42b2925.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 10 36
+
+   * - Transient
+     - Point
+     - Figures
+     - Largest move
+   * - FO4 calibration
+     - tt_025C_0v40
+     - 6
+     - 0.05 %, A's fall capacitance
+   * - ``kisma__nor3_1``, three arcs
+     - ss_n40C_0v40, 11500 ns, 1.82 fF
+     - 32
+     - 0.20 %, A to Y falling internal energy (-0.00085 fJ)
+   * - Flop calibration
+     - tt_025C_0v40
+     - 16
+     - 0.47 %, Q's falling edge on RESET_B at 1.9 fF
+   * - CLK to Q
+     - tt_025C_0v40, 62.7 ns, 1.9 fF
+     - 16
+     - 0.23 %, Q's fall transition
+   * - RESET_B to Q
+     - tt_025C_0v40, 62.7 ns, 1.9 fF
+     - 16
+     - 0.37 %, Q's fall transition
+   * - Setup, hold, recovery, removal, minimum pulse
+     - tt_025C_0v40, 62.7 ns
+     - 12
+     - 0.10 % of the settle time, 12 ns
+
+A constraint is an offset between two events and can be zero, so its move
+is taken as a share of the flop's settle time (12.0 us at tt). For the test
+the bisection runs to 0.1 % of the settle time, a tenth of its resolution
+in the Liberty. Hold fall moved from -35.8 ns to -47.7 ns, one step of that
+finer bisection.
+
 6.2 Measurement
 ---------------
 
@@ -1066,7 +1121,7 @@ its decap cells.
 -----------
 
 The table gives ``kisma__inv_1`` at the FO4 point of each corner, from the
-Liberty of ``make lib`` at commit 474730a. The energy is the internal
+Liberty of ``make lib`` at commit 42b2925. The energy is the internal
 energy of one rise and one fall together. The load's own C x VDD^2 of
 2.43 fJ per cycle at tt comes on top.
 
@@ -1083,12 +1138,12 @@ energy of one rise and one fall together. The load's own C x VDD^2 of
      - 91900, 14.6
      - 10.1, 16.9
    * - Rise delay (ns)
-     - 719
-     - 150800
+     - 720
+     - 150900
      - 9.04
    * - Fall delay (ns)
      - 595
-     - 98600
+     - 98800
      - 13.6
    * - Rise transition (ns)
      - 606
@@ -1100,19 +1155,19 @@ energy of one rise and one fall together. The load's own C x VDD^2 of
      - 10.0
    * - Input capacitance, A (fF)
      - 3.80
-     - 3.64
+     - 3.65
      - 4.25
    * - Leakage, A low (pW)
      - 0.289
-     - 0.000140
+     - 0.000137
      - 195
    * - Leakage, A high (pW)
      - 2.40
-     - 0.0000944
+     - 0.0000951
      - 5120
    * - Internal energy per cycle (fJ)
-     - 0.524
-     - 0.534
+     - 0.525
+     - 0.538
      - 0.454
 
 ``kisma__tie_1`` is listed at the abstol bound of 4e-5 pW at every corner.
@@ -1127,7 +1182,7 @@ and leakage under ``arcs``. Two figures are also measured here by decks
 written apart from the characteriser, in ``tests/cases/char_check`` and run
 by ``tests/test_char_check.py``, each tight enough to catch a factor of 2
 or a swapped rise and fall (the rise and fall delays differ by 21 % at this
-point).
+point). The table gives the test at commit 42b2925.
 
 .. list-table::
    :header-rows: 1
@@ -1139,38 +1194,90 @@ point).
      - Difference
      - Limit
    * - Rise delay
-     - 719.3 ns
+     - 719.5 ns
      - 719.8 ns
-     - -0.07 %
+     - -0.04 %
      - 2 %
    * - Fall delay
-     - 594.6 ns
+     - 595.0 ns
      - 595.4 ns
-     - -0.14 %
+     - -0.07 %
      - 2 %
    * - Rise capacitance of A, from a constant 0.3 nA current and the
        time to reach VDD
-     - 3.803 fF
+     - 3.804 fF
      - 3.800 fF
-     - +0.08 %
+     - +0.11 %
      - 3 %
 
 Finding R4 of the design review is checked at ss_n40C_0v40 by repeating
 operating points of the inverter at gmin 1e-18. The output at an input of
 VDD/2 moved by 0.010 mV, against a resolution of 0.1 mV. The leakage moved
-by 2.98e-5 pW (A low) and 1.73e-5 pW (A high), both under the leakage
-resolution of abstol x VDD (4e-5 pW), but those are about 20 % of the
+by 2.78e-5 pW (A low) and 1.46e-5 pW (A high), both under the leakage
+resolution of abstol x VDD (4e-5 pW), but those are 20 % and 15 % of the
 figures. The ss leakage of the Liberty is therefore good to about 20 %, and
 a cell with more reverse-biased drains at rest could pass that resolution.
+
+``benches/resim.py`` re-simulates figures of the committed Liberty on the
+extracted netlist with decks of its own, halving its maximum time step
+until no figure moves by 0.5 %, and holds each figure to 5 %.
+``tests/test_resim.py`` runs it at the two points where the
+characteriser's step was once as long as the edge it measured. There the
+Liberty of commit 6b2523c was 6.2 % off in the NOR3's fall delay, 13.7 %
+in its fall transition, and 10 to 12 % low in the flop's D and RESET_B
+capacitance. The table gives the test at commit 42b2925.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 12
+
+   * - Figure
+     - Liberty
+     - Re-simulated
+     - Difference
+   * - ``kisma__nor3_1`` A to Y at ss_n40C_0v40, 11500 ns, 1.82 fF:
+       fall delay
+     - 10746 ns
+     - 10744 ns
+     - +0.01 %
+   * - Same point, fall transition
+     - 2938 ns
+     - 2939 ns
+     - -0.03 %
+   * - Same point, rise delay
+     - 124468 ns
+     - 124468 ns
+     - 0.00 %
+   * - Same point, rise transition
+     - 134234 ns
+     - 134235 ns
+     - 0.00 %
+   * - ``kisma__dfrlc_1`` at tt_025C_0v40, FO4 slew: D rise capacitance
+     - 4.576 fF
+     - 4.589 fF
+     - -0.28 %
+   * - D fall capacitance
+     - 4.566 fF
+     - 4.578 fF
+     - -0.26 %
+   * - RESET_B rise capacitance
+     - 3.467 fF
+     - 3.490 fF
+     - -0.64 %
+   * - RESET_B fall capacitance
+     - 3.606 fF
+     - 3.616 fF
+     - -0.27 %
 
 6.5 Run Time
 ------------
 
-Each corner is a chain of two sessions, the calibration and then the
-cells, which run side by side. The times below are wall times of ``make
+Each corner is a chain: the FO4 calibration, then the combinational cells
+and the flop's calibration side by side, and then the flop's sessions
+(section 6.6). The times below are wall times of ``make
 build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
-474730a, on eight cores and under ``taskset -c 0,1``, before the flop
-joined the Liberty. Section 6.6 gives the times with it.
+42b2925, on eight cores and under ``taskset -c 0,1``, and the last row is
+``make lib verilog views`` from an empty ``build/char`` on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -1180,17 +1287,24 @@ joined the Liberty. Section 6.6 gives the times with it.
      - 8 cores (s)
      - 2 cores (s)
    * - tt_025C_0v40
-     - 27.0
-     - 28.3
+     - 182
+     - 288
    * - ss_n40C_0v40
-     - 28.6
-     - 30.2
+     - 148
+     - 343
    * - ff_125C_0v40
-     - 28.0
-     - 25.6
-   * - ``make lib verilog``, three corners
-     - 30.4
-     - 62.4
+     - 142
+     - 304
+   * - ``make lib verilog views``, three corners
+     - 300
+     - not run alone
+
+The three corners take 5.0 minutes together on eight cores and 15.6
+minutes one after another on two, against the 8 and 30 minutes that the
+KISMA Architecture, section 6.1, estimates for characterisation. At
+commit b3081f8, before the time step of section 6.1, the corners took 114,
+117 and 142 s on eight cores and 300, 261 and 313 s on two, and ``make lib
+verilog views`` took 303 s on eight.
 
 6.6 Flop
 --------
@@ -1202,10 +1316,16 @@ supply and inputs, so that its charges are its own, and every run starts
 with RESET_B low.
 
 A calibration session at each corner clocks a 1 and a 0 through the flop
-and clears it, at the FO4 slew and load of that corner. It gives the
-settle time, from the CLK or RESET_B edge until Q is within 1 % of its
-rail, and the pin capacitance of D and RESET_B. Every later session takes
-its timing from the settle time. A prep step lasts 1.5 settle times, and
+and clears it, at the FO4 slew of that corner, with one copy at the FO4
+load and one at the lightest load of the grid. It gives the settle time,
+from the CLK or RESET_B edge until Q is within 1 % of its rail, the pin
+capacitance of D and RESET_B, and Q's 20 to 80 % edges at both loads. It
+runs again at a shorter step until its step fits 10 steps over the
+shortest of those edges. Every later session takes its timing from the
+settle time and its maximum step from Q's edges, each a straight line in
+the load, so that the step fits 10 steps over Q's shortest edge at the
+load of the point. A CLK to Q or RESET_B to Q point whose measured edge is
+still too short runs again. A prep step lasts 1.5 settle times, and
 the window after a measured edge lasts three settle times plus the edge's
 ramp, widened in proportion to the load above the FO4 load. Q must stand
 within 1 % of its rail before each measured edge, and in the delay
@@ -1221,7 +1341,7 @@ The sessions are listed in the table below.
      - Runs
      - Liberty entries
    * - calibrate
-     - one transient
+     - one transient of two copies, at the FO4 and the lightest load
      - D and RESET_B capacitance
    * - clkq
      - 49 grid points, Q rising and falling; each capturing edge is
@@ -1275,7 +1395,7 @@ elsewhere stops the run.
 
 The table gives the flop at the middle of each table (the FO4 slew and
 load, and the middle slew of each constraint table) from the Liberty of
-``make lib`` at commit 676abef.
+``make lib`` at commit 42b2925.
 
 .. list-table::
    :header-rows: 1
@@ -1285,32 +1405,32 @@ load, and the middle slew of each constraint table) from the Liberty of
      - tt_025C_0v40 (ns)
      - ss_n40C_0v40 (us)
    * - CLK to Q, rise / fall
-     - 6886 / 5253
-     - 1655 / 1275
+     - 6919 / 5293
+     - 1665 / 1285
    * - Q transition, rise / fall
-     - 4626 / 1609
-     - 987.2 / 368.7
+     - 4626 / 1601
+     - 986.9 / 366.9
    * - RESET_B to Q, fall
-     - 6381
-     - 1518
+     - 6415
+     - 1529
    * - Setup, D rise / fall
-     - 1609 / 1609
-     - 500.6 / 357.6
+     - 1709 / 1602
+     - 495.0 / 353.6
    * - Hold, D rise / fall
-     - 750.7 / 0
-     - 166.9 / 0
+     - 747.8 / 0
+     - 165.0 / 0
    * - Recovery of RESET_B
-     - 858.0
-     - 262.2
+     - 747.8
+     - 259.3
    * - Removal of RESET_B
-     - 321.7
-     - 95.35
+     - 320.5
+     - 94.28
    * - Minimum pulse, CLK high / low
-     - 2980 / 3516
-     - 796.8 / 939.8
+     - 2972 / 3506
+     - 789.6 / 931.0
    * - Minimum pulse, RESET_B low
-     - 4160
-     - 1011
+     - 4147
+     - 1025
 
 The other figures at the same points are given in the next table.
 
@@ -1322,14 +1442,14 @@ The other figures at the same points are given in the next table.
      - tt_025C_0v40
      - ss_n40C_0v40
    * - Capacitance of CLK, D, RESET_B (fF)
-     - 1.33, 4.08, 3.30
-     - 1.29, 4.21, 3.41
+     - 1.38, 4.57, 3.54
+     - 1.32, 4.54, 3.44
    * - Q internal energy, rise plus fall (fJ)
-     - 3.12
-     - 3.12
+     - 3.19
+     - 3.17
    * - CLK's own energy on quiet edges, rise plus fall (fJ)
-     - 1.33
-     - 1.32
+     - 1.37
+     - 1.36
    * - Mean leakage (pW)
      - 0.630
      - 0.000298
@@ -1337,7 +1457,7 @@ The other figures at the same points are given in the next table.
      - 13.0
      - 10.4
 
-D takes 4.1 fF because, with CLK low, its edge drives m1 through the open
+D takes 4.6 fF because, with CLK low, its edge drives m1 through the open
 input gate and flips the master. The Liberty gives no internal energy for
 D or RESET_B edges that leave Q as it is. The setup is about a third of
 CLK to Q falling, and the hold of a rising D is positive, since the
@@ -1356,49 +1476,21 @@ energy and the leakage at all three corners. A second simulation,
 It reads one setup or hold entry from the Liberty and runs the flop with
 D moved 10 % inside and 10 % outside it, where Q must and must not meet
 the criterion. ``tests/test_flop_constraint.py`` runs it on the built tt
-Liberty at setup rise (501 ns, 501 ns), where the value is 1609 ns, and at
-hold rise (4010 ns, 501 ns), where it is 2753 ns, about 23 times the
-bisection's resolution of 121 ns. The same test fails copies of the
+Liberty at setup rise (501 ns, 501 ns), where the value is 1709 ns, and at
+hold rise (4010 ns, 501 ns), where it is 2745 ns, about 23 times the
+bisection's resolution of 120 ns. The same test fails copies of the
 Liberty with that setup entry negated, doubled and halved. Hold entries
 within a few resolutions of zero cannot be confirmed this way, because
 their 10 % steps are smaller than the resolution.
 
-The characterisation times are given in the table below. Each is the
-wall time of ``make build/lib/kisma__CORNER.lib`` from an empty
-``build/char`` at commit b3081f8, on eight cores and under ``taskset -c
-0,1``, and includes the other cells, which take under 30 s per corner.
-On eight cores each corner waits for the flop's slowest session.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 15 15
-
-   * - Run
-     - 8 cores (s)
-     - 2 cores (s)
-   * - tt_025C_0v40
-     - 114
-     - 300
-   * - ss_n40C_0v40
-     - 117
-     - 261
-   * - ff_125C_0v40
-     - 142
-     - 313
-   * - ``make lib verilog views``, three corners
-     - 303
-     - not run alone
-
-The three corners take 5.0 minutes together on eight cores and 14.6
-minutes one after another on two, against the 8 and 30 minutes that
-the KISMA Architecture, section 6.1, estimates for characterisation.
+Section 6.5 gives the characterisation times.
 
 The flop's delays at sf_025C_0v40 and fs_025C_0v40, which have no
 Liberty, set its ``step_ns`` (section 2.1). Its calibration at those
 corners (``tclsh char/char.tcl --build DIR calibrate CORNER``, then ``flop
-CORNER kisma__dfrlc_1 calibrate``, at commit 676abef, into the FO4 load)
-gives CLK to Q of 39.5 us rising and 15.3 us falling at sf, and RESET_B to
-Q of 24.8 us. At fs it gives 18.9 us, 21.9 us and 16.1 us.
+CORNER kisma__dfrlc_1 calibrate``, at commit 42b2925, into the FO4 load)
+gives CLK to Q of 39.7 us rising and 15.4 us falling at sf, and RESET_B to
+Q of 25.3 us. At fs it gives 19.7 us, 22.6 us and 16.2 us.
 
 7 Test Block
 ============

@@ -494,8 +494,8 @@ yet, and the rows below name the pending parts that cover them.
 8 Findings after the Reviews
 ============================
 
-The finding below was raised on the built cells. Its failing case, fix
-and coverage are listed below.
+The findings below were raised on the built cells. Their failing cases,
+fixes and coverage are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -512,3 +512,10 @@ and coverage are listed below.
        clkp or Q off its rail in 18 of 30 flops.
      - 0.18 um clock pFETs, 0.20 um output pFET.
      - ``tests/test_mismatch.py``; the sizing study's mismatch screen.
+   * - F2
+     - medium
+     - The characteriser's time step followed the window, not the edge:
+       nor3_1's ss fall transition read 13.7 % long, the flop's D
+       capacitance 11.8 % low.
+     - Ramps in 20 segments; the step fits the output edge.
+     - ``tests/test_resim.py``; ``tests/test_char_step.py``.

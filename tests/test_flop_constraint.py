@@ -268,10 +268,10 @@ def test_the_command_stops_with_2_on_a_bad_input(change, message, capsys, tmp_pa
 
 # ------------------------------------------------------------ ngspice runs
 SETUP_POINT = (1, 1)
-# Hold rise at (2, 1) is 2753 ns at tt, about 23 times the bisection
-# resolution of 121 ns, so the 10 % steps to either side are wider than
+# Hold rise at (2, 1) is 2745 ns at tt, about 23 times the bisection
+# resolution of 120 ns, so the 10 % steps to either side are wider than
 # the uncertainty of the value itself. Near the resolution they are not,
-# as for hold fall at (1, 0), 203 ns.
+# as for hold fall at (1, 0), 202 ns.
 HOLD_POINT = (2, 1)
 
 
