@@ -6,6 +6,26 @@
 KISMA Cell Library
 ====================
 
+The library is specified at five corners, all at 0.40 V: tt 25 C, ss
+-40 C, ff 125 C, sf 25 C and fs 25 C. No supply tolerance and no other
+temperature is specified. 0.30 V is a target of later work and is not
+specified.
+
+Outside these corners the cells can fail. ``signoff run
+signoff/outside.toml --only logic`` at commit 1dd507e adds three corners
+to the library's configuration and walks each cell's function on its
+extracted netlist there, as ``logic`` does at the five:
+
+- At fs and 125 C the flop cannot take a 1 (Q stays at 13 mV after CLK
+  rises with D high), and ``kisma__nand3_1`` with every input high gives
+  0.328 V where its function gives 0.
+- At fs and 100 C ``kisma__nand3_1`` with every input high gives 0.074 V,
+  past the 0.04 V that ``logic`` allows. The flop follows its function.
+- At fs and 0.30 V the flop cannot take a 1, and ``kisma__nand3_1`` with
+  every input high gives 0.227 V.
+
+The other cells follow their functions at all three.
+
 1 Cell Template
 ===============
 
@@ -961,6 +981,13 @@ folder of its own, with one operating point per input state and one
 transient per grid point, each started by ``alterparam`` and ``reset``.
 The flop runs in a session per arc and corner (section 6.6).
 
+The Liberty figures are nominal and include no local mismatch. At 0.40 V
+mismatch spreads every delay and pulse width far beyond the margins that
+are usual at 1.8 V, so timing margins must allow for it. The project's
+mismatch bench (section 4.5) checks only that the flop holds and the
+Schmitt inverter switches at fs. No delay, constraint or pulse width of
+the Liberty has been simulated under mismatch.
+
 6.1 Grid and Windows
 --------------------
 
@@ -1299,8 +1326,9 @@ build/lib/kisma__CORNER.lib`` from an empty ``build/char`` at commit
      - 300
      - not run alone
 
-The three corners take 5.0 minutes together on eight cores and 15.6
-minutes one after another on two, against the 8 and 30 minutes that the
+The ss run on two cores includes a fresh ``signoff extract`` of a few
+seconds, since the configuration had changed. The three corners take 5.0
+minutes together on eight cores and 15.6 minutes one after another on two, against the 8 and 30 minutes that the
 KISMA Architecture, section 6.1, estimates for characterisation. At
 commit b3081f8, before the time step of section 6.1, the corners took 114,
 117 and 142 s on eight cores and 300, 261 and 313 s on two, and ``make lib

@@ -519,3 +519,9 @@ fixes and coverage are listed below.
        capacitance 11.8 % low.
      - Ramps in 20 segments; the step fits the output edge.
      - ``tests/test_resim.py``; ``tests/test_char_step.py``.
+   * - F3
+     - medium
+     - README and datasheet named no specified conditions, though the
+       extracted NAND3 and flop fail at fs and 125 C, and at 0.30 V.
+     - Both state the five corners and the failures outside them.
+     - ``signoff run signoff/outside.toml --only logic``.
