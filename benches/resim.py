@@ -14,7 +14,8 @@ of the tables, with the other inputs held at the given levels. caps gives
 the rise and fall capacitance of a flop's data and clear pins, as
 datasheet section 6.2 defines them, each in the state in which the
 characteriser's calibration measures it. The decks share no code with
-char/; only the Liberty reader of benches/flop_constraint.py is taken.
+char/; the Liberty reader of benches/flop_constraint.py and the ngspice
+runner of study/sizing/spice.py are taken.
 """
 
 import argparse
