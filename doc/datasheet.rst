@@ -1802,8 +1802,11 @@ cells, extracts them, characterises them at three corners (the flop in a
 session per arc), writes their Verilog models, places and routes the test
 block, runs the tcltest and pytest suites and the tap spacing check, and
 ends with ``signoff run signoff/kisma.toml``. ``make`` runs one job per
-core. The table gives both runs at commit 1830511, on the 8-core machine
-and restricted to two cores with ``taskset -c 0,1 bash .ci/run``.
+core. The table gives ``make test`` inside CI, as CI prints it, on the
+8-core machine at commit cc4d99e and restricted to two cores with
+``taskset -c 0,1 bash .ci/run`` at commit 7f9cfc3, which differs from it
+in a docstring alone. At commit 1830511, before the flop's time step of
+section 6.1 and the later tests, the two took 491 s and 1249 s.
 
 .. list-table::
    :header-rows: 1
@@ -1813,16 +1816,18 @@ and restricted to two cores with ``taskset -c 0,1 bash .ci/run``.
      - 8 cores (s)
      - 2 cores (s)
    * - ``make test`` inside CI
-     - 491
-     - 1249
-   * - ``bash .ci/run``, wall time
-     - 493
-     - 1251
+     - 581
+     - 1602
+   * - pytest suite
+     - 208
+     - 463
 
 The flop's characterisation is the largest part of both runs (section
-6.6), and ``signoff`` spends 148 s of the two-core run on ``arcs``. The second simulation of the flop's setup and hold
-adds five ngspice runs to the pytest suite, which takes 77 s on eight
-cores and 105 s on two.
+6.5), and ``signoff`` spends 111 s of the two-core run on ``arcs`` and
+138 s on ``spec``. ``tests/test_char_step.py`` runs twenty characteriser
+sessions of one point each and ``tests/test_resim.py`` five ngspice runs.
+The second simulation of the flop's setup and hold adds five ngspice runs
+to the pytest suite.
 
 ``tests/test_mismatch.py`` runs the mismatch bench of section 4.5 in 29
 sessions, three more that check that a seed repeats its draws, and the
