@@ -214,15 +214,15 @@ def instance(cell, names):
 
 def pwl(first, edges, vdd):
     """pwl() of a level starting at first, with (start ns, length ns, new level) edges."""
-    points = [(0.0, first * vdd)]
     level = first
-    for start, length, new in edges:
-        if start <= points[-1][0] or new == level:
-            raise CheckError(f"the edge at {start:g} ns overlaps the one before or "
-                             f"leaves the level as it is")
-        points += [(start, level * vdd), (start + length, new * vdd)]
+    for start, _, new in sorted(edges):
+        if new == level:
+            raise CheckError(f"the edge at {start:g} ns leaves the level as it is")
         level = new
-    return "pwl(" + " ".join(f"{t * 1e-9:.12g} {v:.6g}" for t, v in points) + ")"
+    try:
+        return f"pwl({liberty.pwl(first, edges, vdd)})"
+    except liberty.CheckError as error:
+        raise CheckError(str(error)) from None
 
 
 def head(title, library, netlist):

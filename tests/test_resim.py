@@ -214,5 +214,14 @@ def test_arc_refuses_an_entry_outside_the_table():
 
 
 def test_pwl_refuses_overlapping_edges():
-    with pytest.raises(resim.CheckError, match="overlaps"):
-        resim.pwl(0, [(10.0, 5.0, 1), (10.0, 5.0, 0)], 0.4)
+    with pytest.raises(resim.CheckError, match="edges overlap at 12 ns"):
+        resim.pwl(0, [(10.0, 5.0, 1), (12.0, 5.0, 0)], 0.4)
+
+
+def test_pwl_refuses_an_edge_to_the_same_level():
+    with pytest.raises(resim.CheckError, match="leaves the level as it is"):
+        resim.pwl(0, [(10.0, 5.0, 1), (20.0, 5.0, 1)], 0.4)
+
+
+def test_pwl_writes_the_ramps_in_seconds():
+    assert resim.pwl(0, [(10.0, 5.0, 1)], 0.4) == "pwl(0 0 1e-08 0 1.5e-08 0.4)"
